@@ -1,0 +1,37 @@
+bablna function, three tones into 50 ohm
+.include ../ip/lna.sp
+
+* supply through bond wire and package resistance
+vsup sup 0 {vdd}
+lsup sup sup_r 0.5n
+rsup sup_r vcc 0.5
+biref 0 iref i = 200u*(temper + 273.15)/300.15
+
+* -40 dBm available per tone (6.325 mV EMF) at 3, 6 and 10 GHz
+vt3 src t6 dc 0 sin(0 6.325m 3g)
+vt6 t6 t10 dc 0 sin(0 6.325m 6g)
+vt10 t10 0 dc 0 sin(0 6.325m 10g)
+rs src p1 50
+cac p1 rf_in 10p
+rload rf_out 0 50
+
+xlna rf_in rf_out iref vcc 0 lna
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save none
+save v(rf_out) v(vcc) v(xlna.xcore.c1) v(xlna.c2) v(xlna.xcore.xs2.e2a) v(xlna.xcore.xs2.e2b)
++ v(xlna.xcore.xfo.e3) v(xlna.xcore.xbi.na) v(xlna.xcore.xbi.nb) v(xlna.xcore.xbi.neb)
+tran 1p 10n 0 1p
+
+* collector-emitter voltage of every transistor
+let vce_q1 = v(xlna.xcore.c1)
+let vce_q2a = v(xlna.c2) - v(xlna.xcore.xs2.e2a)
+let vce_q2b = v(xlna.c2) - v(xlna.xcore.xs2.e2b)
+let vce_q3 = v(vcc) - v(xlna.xcore.xfo.e3)
+let vce_qa = v(xlna.xcore.xbi.na)
+let vce_qb = v(xlna.xcore.xbi.nb) - v(xlna.xcore.xbi.neb)
+write function.raw v(rf_out) vce_q1 vce_q2a vce_q2b vce_q3 vce_qa vce_qb
+.endc
+.end

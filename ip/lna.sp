@@ -1,0 +1,41 @@
+* bablna top level
+.include coil.sp
+.include lna_core.sp
+
+.subckt lna rf_in rf_out iref vcc gnd
+
+* ladder
+* C1 is half of the 0.32 pF of the ladder equations, because Cpi1, the wires
+* and stage 2's Miller input already load the upper band edge
+xc1 rf_in gnd cap_cmim w=10.5u l=10.5u
+* L1 above the ladder's 2.65 nH, because its loss shunts the source (0.4 dB
+* less noise at 3 GHz for 0.5 dB of S11)
+xl1 rf_in bias1 coil l=3.5n
+xl2 rf_in b1 coil l=0.8n
+
+* C_dec, an RF ground for L1. With C1 and C_ac it sets the start-up time.
+xcdec bias1 gnd cap_cmim w=57.7u l=57.7u
+
+* L3 and its fed drop, which keeps Q2's collector under 1.5 V with signal
+xl3 vcc_l3 c2 coil l=1n
+xrl3 vcc vcc_l3 gnd rppd w=8u l=1.2u b=0
+xcl3a vcc_l3 gnd cap_cmim w=72u l=72u
+xcl3b vcc_l3 gnd cap_cmim w=72u l=72u
+xcl3c vcc_l3 gnd cap_cmim w=72u l=72u
+xcl3d vcc_l3 gnd cap_cmim w=72u l=72u
+xcl3e vcc_l3 gnd cap_cmim w=72u l=72u
+
+* supply decoupling
+xcvcc vcc gnd cap_cmim w=81.6u l=81.6u
+
+* damped decoupling, 29 pF behind 3 ohm. The 0.5 nH feed and 10 pF alone ring
+* near 2.2 GHz, where the shared supply closes a loop around the follower and
+* K goes negative.
+xcdampa vcc vdamp cap_cmim w=70u l=70u
+xcdampb vcc vdamp cap_cmim w=70u l=70u
+xcdampc vcc vdamp cap_cmim w=70u l=70u
+xcdampd vcc vdamp cap_cmim w=70u l=70u
+xrdamp vdamp gnd gnd rppd w=40u l=0.2u b=0
+
+xcore b1 bias1 c2 rf_out iref vcc gnd lna_core
+.ends lna

@@ -1,0 +1,53 @@
+"""Shared test helpers"""
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+
+def copy_deck(name, folder, **params):
+    text = (CASES / name).read_text().replace("$ROOT", str(ROOT))
+
+    # Override .param lines of the deck by name
+    for key, value in params.items():
+        pattern = re.compile(rf"(?m)^(\.param\b.*?\b{key})\s*=\s*[^\s]+")
+        text, count = pattern.subn(rf"\g<1>={value}", text)
+        if count != 1:
+            raise KeyError(f"{name} has no single .param {key}")
+
+    deck = folder / name
+    deck.write_text(text)
+    return deck
+
+
+def run_deck(name, folder, **params):
+    deck = copy_deck(name, folder, **params)
+    settings = " ".join(f"{key}={value}" for key, value in params.items())
+    print(f"\n  running ngspice -b {name} {settings}".rstrip())
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / (deck.stem + ".log")).write_text(log)
+
+    # ngspice exits 0 on many errors, so read the log as well
+    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise RuntimeError(f"ngspice failed on {name} (exit {result.returncode}):\n{log[-2000:]}")
+    return folder
+
+
+@pytest.fixture
+def spice(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    return lambda name, **params: run_deck(name, tmp_path, **params)

@@ -1,0 +1,124 @@
+"""Post script tests"""
+
+import math
+import os
+import shutil
+import struct
+import subprocess
+import sys
+
+import pytest
+from conftest import ROOT
+
+
+def post(*arguments, folder=None):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    command = [sys.executable, "-m", "bablna.post", *arguments]
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    print(f"  python3 -m bablna.post {' '.join(arguments)}: exit {result.returncode}")
+    for line in (result.stdout + result.stderr).splitlines():
+        print(f"    {line}")
+    return result
+
+
+def figures(result):
+    values = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+def test_sparams_figures(spice):
+    result = post("sparams", folder=spice("active_sp.sp"))
+    assert result.returncode == 0
+    values = figures(result)
+    assert list(values) == ["s11_max_db", "s21_min_db", "k_min", "mu_min"]
+    assert values["s11_max_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-3)
+    assert values["s21_min_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
+    assert values["k_min"] == pytest.approx(0.6531, abs=1e-4)
+    assert values["mu_min"] == pytest.approx(0.7692, abs=1e-4)
+
+
+def test_sparams_missing_file(tmp_path):
+    result = post("sparams", folder=tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == "" and "sparams.raw" in result.stderr
+
+
+def test_sparams_without_folder():
+    result = post("sparams")
+    assert result.returncode != 0
+    assert result.stdout == "" and "SIGNOFF_DIR" in result.stderr
+
+
+@pytest.mark.parametrize("cut", [8, 5000])
+def test_sparams_truncated_file(spice, cut):
+    folder = spice("active_sp.sp")
+    path = folder / "sparams.raw"
+    path.write_bytes(path.read_bytes()[:-cut])
+    result = post("sparams", folder=folder)
+    assert result.returncode != 0
+    assert result.stdout == "" and "truncated" in result.stderr
+
+
+def test_sparams_wrong_file(spice):
+    folder = spice("attenuator_noise.sp")
+    shutil.copy(folder / "noise.raw", folder / "sparams.raw")
+    result = post("sparams", folder=folder)
+    assert result.returncode != 0
+    assert result.stdout == "" and "s_2_1" in result.stderr
+
+
+def test_sparams_nan_in_band(spice):
+    # Overwrite the real part of s_1_1 at 6 GHz (point 59) with NaN
+    folder = spice("attenuator_sp.sp")
+    path = folder / "sparams.raw"
+    blob = bytearray(path.read_bytes())
+    start = blob.index(b"Binary:\n") + 8
+    offset = start + (59 * 19 + 1) * 2 * 8
+    blob[offset:offset + 8] = struct.pack("<d", math.nan)
+    path.write_bytes(bytes(blob))
+    result = post("sparams", folder=folder)
+    assert result.returncode != 0
+    assert result.stdout == "" and "NaN" in result.stderr
+
+
+def test_sparams_short_sweep(spice):
+    # The raw_forms sweep stops at 11 GHz, short of the 30 GHz stability band
+    folder = spice("raw_forms.sp")
+    shutil.copy(folder / "single.raw", folder / "sparams.raw")
+    result = post("sparams", folder=folder)
+    assert result.returncode != 0
+    assert result.stdout == "" and "does not cover" in result.stderr
+
+
+def test_noise_figures(spice):
+    folder = spice("attenuator_noise.sp")
+    result = post("noise", folder=folder)
+    assert result.returncode == 0
+    values = figures(result)
+    assert list(values) == ["nf_max_db", "nf_6ghz_db"]
+    assert values["nf_max_db"] == pytest.approx(10 * math.log10(4), abs=0.01)
+    assert values["nf_6ghz_db"] == pytest.approx(10 * math.log10(4), abs=0.01)
+
+    # Twice the source resistance halves F
+    values = figures(post("noise", "--rs", "100", folder=folder))
+    assert values["nf_max_db"] == pytest.approx(10 * math.log10(2), abs=0.01)
+
+
+def test_noise_missing_file(tmp_path):
+    result = post("noise", folder=tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == "" and "noise.raw" in result.stderr
+
+
+def test_twotone_figure(spice):
+    folder = spice("cubic_twotone.sp", a3=-80, vemf=0.1)
+    result = post("twotone", "--f1", "5.1e9", "--f2", "5e9", "--vemf", "0.1", folder=folder)
+    assert result.returncode == 0
+    hand = 10 * math.log10(abs(4 - 2.25 * 80 * 0.05 ** 2) / (1.5 * 80 * 50) / 1e-3)
+    assert figures(result)["iip3_dbm"] == pytest.approx(hand, abs=0.2)
