@@ -10,19 +10,19 @@ BENCH ?= sparams
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-sizing:
+sizing: setup
 	$(PYTHON) -m bablna.sizing
 
-test:
+test: setup
 	$(PYTHON) -m pytest -v tests
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-signoff:
+signoff: setup
 	signoff run $(CONFIG)
 
-plots:
+plots: setup
 	$(PYTHON) -m bablna.plots
 
 clean:

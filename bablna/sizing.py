@@ -24,8 +24,8 @@ CL_BUDGET = 120e-15
 WIRE_C1 = 8e-15
 COIL_Q = 5.0
 Q1_EMITTERS = (9, 9)
-Q2_EMITTERS = (8, 8)
-RE2 = 4.05
+Q2_EMITTERS = (6, 6)
+RE2 = 3.5
 IC2 = 4.4e-3
 
 

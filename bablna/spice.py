@@ -14,6 +14,15 @@ CORNERS = {
     "slow_cold": ("wcs", "wcs", -40, 1.3),
     "slow_hot": ("wcs", "wcs", 85, 1.3),
     "fast_cold": ("bcs", "bcs", -40, 1.5),
+
+    # crossings of the specified ranges, run by bablna.crossings
+    "slow_cold_high": ("wcs", "wcs", -40, 1.5),
+    "fast_hot_low": ("bcs", "bcs", 85, 1.3),
+    "fast_hot_high": ("bcs", "bcs", 85, 1.5),
+    "slow_devices_fast_passives_hot": ("bcs", "wcs", 85, 1.3),
+    "slow_devices_fast_passives_cold": ("bcs", "wcs", -40, 1.3),
+    "fast_devices_slow_passives_cold": ("wcs", "bcs", -40, 1.5),
+    "fast_devices_slow_passives_hot": ("wcs", "bcs", 85, 1.5),
 }
 
 

@@ -6,8 +6,9 @@ part in the plan and got only the requirements and the plan. They worked
 concrete cases by hand from the kit's model cards and the reference's
 equations, and ran no simulation. A second review of the plan and the
 requirements, also without simulation, followed as the first cut was built.
-Each case below was then run in the shortest simulation that shows it where
-the design now exists. No requirement was eased.
+Its cases were each run in the shortest simulation that shows them. The first
+review's fixes are in the first cut, and the rows and tests named beside them
+are run by the sign-off configuration and by pytest. No requirement was eased.
 
 First review
 ------------
@@ -53,8 +54,11 @@ First review
        resistor adds only reactance, and the negative real part reaches
        -20 to -48 ohm at 20 GHz at fast_cold.
      - serious
-     - Damping that acts on the real part (a resistor across L3 or a few
-       ohms in series with Q3's emitter).
+     - Damping must act on the real part. In the first cut Q2's Cmu
+       feedback loads Q2's collector to about 60 ohm real above 8 GHz, so
+       f Im(Z_c2) / f_T stays under 1.5 ohm against 1/gm3 + re3 of 7 ohm or
+       more, and no damping element is fitted. A supply resonance that
+       did make K negative is described in the design failures.
      - rollett_k and stability_mu at fast_cold
    * - R5
      - A coil model whose Q falls to 1.8 at 30 GHz hides the follower's
@@ -125,15 +129,22 @@ Second review
        its 370 uA per emitter. Q2's base must sit VT ln(7) plus the RE2
        drop above Q1's, so one of the two currents is far off.
      - serious
-     - (see the bias block)
-     - s21 and power at every corner, s21_mismatch
+     - The case held. Leg A's diode is fed from the iref node through
+       2.75 kohm and feeds R_f1. Leg B sits behind 300 ohm and feeds R_f2,
+       and its R_EB also copies the density difference, which tracks with
+       the PTAT current. Ic1 and Ic2 stay within 5.2 % and 4.0 % of 4.5 and
+       22 times iref at every corner.
+     - bias_stage1 and bias_stage2 at every corner, s21_mismatch
    * - S2
      - Start-up depends on the source's DC block. A 100 pF block at 27 C
        leaves Ic1 about 40 % low 200 ns after the ramp, because iref must
        also supply its charge.
      - serious
-     - (see Ports)
-     - startup
+     - The case held: with 100 pF the collector currents were still 86 %
+       (tt) to 99.7 % (slow_cold) away from their final values. The ports
+       allow a source DC block of at most 22 pF, and the datasheet says so.
+       33 pF still settles to 1.2 % at slow_cold, 47 pF does not.
+     - startup_dc_block (22 pF) at every corner
    * - S3
      - The extracted core loses the estimated wire loads, and the kit's
        LVS extraction gives no wire resistance. 25 fF on Q1's collector
@@ -142,5 +153,5 @@ Second review
      - The extracted netlist must carry wire R and C. Where the extractor
        gives none, they are calculated from the drawn wires and added
        around the extracted core in every testbench. The layout is not
-       drawn yet.
+       drawn yet, so the rule stands with the layout on the pending list.
      - layout and extraction (not built yet)

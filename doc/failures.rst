@@ -1,0 +1,55 @@
+Design failures
+===============
+
+Each entry gives what failed in simulation, its cause and the fix now in the
+circuit. All were found on the schematic with the kit's models.
+
+Supply resonance made the amplifier potentially unstable
+--------------------------------------------------------
+
+With 10 pF of on-chip supply decoupling behind the testbench's 0.5 nH feed,
+Rollett K fell to -1.1 at 2.2 GHz at tt and |S22| rose above 0 dB there. The
+feed and the decoupling ring at 2.25 GHz, and stage 1, the L3 feed and the
+follower's collector all share that supply, so it closes a loop around the
+amplifier. The fix is a damped decoupling branch of 29 pF behind 3 ohm (rppd)
+beside the 10 pF. K is now 2.3 or more at every corner.
+
+Upper band edge of the input match
+----------------------------------
+
+With the ladder's own C1 of 0.32 pF and CF of 60 fF, S11 at 10 GHz was
+-7.9 dB at tt and -7.1 dB at slow_cold. Cpi1, the wire loads and the rising
+Miller input of stage 2 add shunt capacitance at the base, which the ladder
+equations leave out. C1 was cut to 0.17 pF, CF raised to 97 fF and L1 raised
+to 3.5 nH (the last also lowers the noise at 3 GHz). S11 is now -13.2 dB or
+better at every corner.
+
+Bias currents from one reference node
+-------------------------------------
+
+Q1 runs at 50 uA per emitter and Q2 at about 370 uA, so one shared node
+cannot set both. Two legs on one iref fixed that, but the split of iref between
+the legs still moved with beta (290 to 2900 over the corners), which left Ic2
+12 % low at slow_hot. A 300 ohm resistor in front of leg B and a base resistor
+in leg B 1.45 times its beta-cancelling value hold Ic1 within 5.2 % and Ic2
+within 4.0 % of their PTAT targets at every corner (rows bias_stage1 and
+bias_stage2).
+
+Start-up behind a large source DC block
+---------------------------------------
+
+L1 is a DC short, so the source's DC block charges through R_f1, and the
+ramping iref must supply that charge. With a 100 pF block the collector
+currents were 86 % (tt) to 99.7 % (slow_cold) away from their final values
+200 ns after the ramp, and with 47 pF 14.5 % at slow_cold. 33 pF gave 1.2 %
+at slow_cold. The ports now allow a source DC block of at most 22 pF, and the
+row startup_dc_block holds start-up at that value at every corner.
+
+Noise source resistor read at 317 K
+-----------------------------------
+
+In this ngspice an instance temp of 16.85 puts a resistor's noise at 317 K,
+because the instance value is added to TNOM (27 C). Noise figures read about
+0.16 dB high. The noise testbench writes the source resistor as temp=-10.15,
+which is 290 K at every corner, and a pytest case measures the resistor's
+noise temperature at -40, 27 and 85 C.
