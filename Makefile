@@ -25,5 +25,8 @@ signoff: setup
 plots: setup
 	$(PYTHON) -m bablna.plots
 
+crossings: setup
+	$(PYTHON) -m bablna.crossings $(if $(JOBS),--jobs $(JOBS))
+
 clean:
 	rm -rf build .pytest_cache

@@ -207,6 +207,18 @@ Operating point at tt
      - 0.20 mA
      - all of iref
 
+Crossings of the operating ranges
+---------------------------------
+
+``make crossings`` of 2026-12-23 ran every testbench once, on the schematic,
+at seven crossings outside the four sign-off corners: slow and cold at 1.5 V,
+fast and hot at 1.3 and 1.5 V, and slow devices with fast passives (and the
+reverse) hot and cold. ``doc/crossings.csv`` holds every figure. No row was
+missed. The closest are the bias rows, with Q2's current 9.8 % from 22 times
+iref (limit 10 %) when the devices are slow and the passives fast at 85 C, and
+mu at 1.024 (fast and hot at 1.5 V). The supply power reaches 16.3 mW at 1.5 V
+and 85 C with fast devices, where the 15 mW limit does not apply.
+
 Application notes
 -----------------
 
