@@ -12,7 +12,7 @@ Rollett K fell to -1.1 at 2.2 GHz at tt and |S22| rose above 0 dB there. The
 feed and the decoupling ring at 2.25 GHz, and stage 1, the L3 feed and the
 follower's collector all share that supply, so it closes a loop around the
 amplifier. The fix is a damped decoupling branch of 29 pF behind 3 ohm (rppd)
-beside the 10 pF. K is now 2.3 or more at every corner.
+beside the 10 pF. K is now 2.29 or more at every corner.
 
 Upper band edge of the input match
 ----------------------------------
