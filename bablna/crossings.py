@@ -253,8 +253,7 @@ def simulate(run):
 
 
 def run_bench(run, temp):
-    osdi = spice.kit_models() / "osdi" / "r3_cmc.osdi"
-    (run.folder / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
+    spice.write_spiceinit(run.folder)
     (run.folder / "deck.sp").write_text(write_deck(run))
 
     # Simulate

@@ -51,12 +51,17 @@ def header(corner="tt"):
     ])
 
 
+def write_spiceinit(folder):
+    """One thread, and the OSDI model that rppd needs."""
+    osdi = kit_models() / "osdi" / "r3_cmc.osdi"
+    (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
+
+
 def run(deck, outputs, keep=None):
     """Run a deck in a fresh folder; return the wrdata tables it wrote."""
     folder = Path(keep) if keep else Path(tempfile.mkdtemp(prefix="bablna_"))
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = kit_models() / "osdi" / "r3_cmc.osdi"
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
+    write_spiceinit(folder)
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
                             capture_output=True, text=True, timeout=600)

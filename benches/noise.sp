@@ -12,10 +12,11 @@ biref 0 iref i = 200u*(temper + 273.15)/300.15
 * source EMF, its 50 ohm at 290 K whatever the corner, DC block
 * This ngspice puts an instance temp at temp + 273.15 + TNOM (27) kelvin, so
 * 290 K is written as -10.15. A pytest case holds the resistor to 290 K.
-* mixer load, noiseless because the mixer owns its noise
 vs src 0 dc 0 ac 1
 rs src p1 50 temp=-10.15
 cac p1 rf_in 10p
+
+* mixer load, noiseless because the mixer owns its noise
 rload rf_out 0 50 noisy=0
 
 xlna rf_in rf_out iref vcc 0 lna
