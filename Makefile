@@ -5,7 +5,28 @@ CONFIG := signoff/bablna.toml
 CORNER ?= tt
 BENCH ?= sparams
 
-.PHONY: setup sizing test sim signoff plots crossings clean
+JOBS ?= 2
+PASSIVES := crossings/passives.toml
+CROSSING_DIR := build/crossings
+
+# supply and temperature against the sign-off corners
+crossing.slow_cold_high := $(CONFIG) --corner slow_cold --at temp=-40 --at vdd=1.5
+crossing.fast_hot_low := $(CONFIG) --corner fast_cold --at temp=85 --at vdd=1.3
+crossing.fast_hot_high := $(CONFIG) --corner fast_cold --at temp=85 --at vdd=1.5
+
+# passives against transistors
+crossing.slow_devices_fast_passives_hot := $(PASSIVES) --corner slow_devices_fast_passives_hot
+crossing.slow_devices_fast_passives_cold := $(PASSIVES) --corner slow_devices_fast_passives_cold
+crossing.fast_devices_slow_passives_cold := $(PASSIVES) --corner fast_devices_slow_passives_cold
+crossing.fast_devices_slow_passives_hot := $(PASSIVES) --corner fast_devices_slow_passives_hot
+
+CROSSINGS := slow_cold_high fast_hot_low fast_hot_high \
+	slow_devices_fast_passives_hot slow_devices_fast_passives_cold \
+	fast_devices_slow_passives_cold fast_devices_slow_passives_hot
+BENCHES ?= $(shell $(PYTHON) -m bablna.gather benches $(CONFIG))
+CROSSING_RUNS = $(foreach crossing,$(CROSSINGS),$(foreach bench,$(BENCHES),$(CROSSING_DIR)/$(crossing)/$(bench)))
+
+.PHONY: setup sizing test sim signoff plots crossings crossing-runs clean FORCE
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -26,7 +47,18 @@ plots: setup
 	$(PYTHON) -m bablna.plots
 
 crossings: setup
-	$(PYTHON) -m bablna.crossings $(if $(JOBS),--jobs $(JOBS))
+	$(MAKE) --no-print-directory -j $(JOBS) -O crossing-runs RUNS="$(CROSSING_RUNS)"
+	$(PYTHON) -m bablna.gather table doc/crossings.csv $(CROSSING_RUNS)
+
+crossing-runs: $(addsuffix .log,$(RUNS))
+
+# Exit 1 from signoff sim means a missed row or a failed run, which the table records,
+# so only a sim that could not start stops the sweep.
+$(CROSSING_DIR)/%.log: FORCE
+	@rm -rf $(CROSSING_DIR)/$* && mkdir -p $(@D)
+	@echo "== $(subst /, ,$*)"
+	@signoff sim $(crossing.$(patsubst %/,%,$(dir $*))) $(notdir $*) --samples 0 -j 1 --out $(CROSSING_DIR)/$* >$@ 2>&1; \
+	status=$$?; grep '^row ' $@ || tail -n 5 $@; [ $$status -le 1 ]
 
 clean:
 	rm -rf build .pytest_cache

@@ -55,7 +55,7 @@ def ladder():
 def first_stage_device(ic):
     """Small-signal parameters of Q1 (two 9-emitter devices) at ic, from ngspice."""
     deck = f"""q1 characterisation
-{spice.header('tt')}
+{spice.typical_header()}
 vc c 0 {VC1}
 vb b 0 0.77
 xqa c b 0 0 npn13G2 Nx=9
@@ -112,7 +112,7 @@ wrdata y_in.txt y11
 def second_stage_input():
     """Admittance into stage 2 at the stage-1 collector, with L3, the follower and its load."""
     deck = f"""stage-2 input
-{spice.header('tt')}
+{spice.typical_header()}
 .include {spice.ROOT}/ip/coil.sp
 .include {spice.ROOT}/ip/stage2.sp
 .include {spice.ROOT}/ip/follower.sp

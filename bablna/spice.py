@@ -9,22 +9,6 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 
-CORNERS = {
-    "tt": ("typ", "typ", 27, 1.4),
-    "slow_cold": ("wcs", "wcs", -40, 1.3),
-    "slow_hot": ("wcs", "wcs", 85, 1.3),
-    "fast_cold": ("bcs", "bcs", -40, 1.5),
-
-    # crossings of the specified ranges, run by bablna.crossings
-    "slow_cold_high": ("wcs", "wcs", -40, 1.5),
-    "fast_hot_low": ("bcs", "bcs", 85, 1.3),
-    "fast_hot_high": ("bcs", "bcs", 85, 1.5),
-    "slow_devices_fast_passives_hot": ("bcs", "wcs", 85, 1.3),
-    "slow_devices_fast_passives_cold": ("bcs", "wcs", -40, 1.3),
-    "fast_devices_slow_passives_cold": ("wcs", "bcs", -40, 1.5),
-    "fast_devices_slow_passives_hot": ("wcs", "bcs", 85, 1.5),
-}
-
 
 def kit_models():
     pdk = os.environ.get("PDK_ROOT")
@@ -36,18 +20,15 @@ def kit_models():
     return models
 
 
-def header(corner="tt"):
-    """Model and corner lines for a deck."""
-    if corner not in CORNERS:
-        raise ValueError(f"unknown corner {corner}")
-    passive, hbt, temp, vdd = CORNERS[corner]
+def typical_header():
+    """Typical models at 27 C and 1.4 V, for the hand-sizing decks."""
     models = kit_models() / "models"
     return "\n".join([
-        f".lib {models}/cornerRES.lib res_{passive}",
-        f".lib {models}/cornerCAP.lib cap_{passive}",
-        f".lib {models}/cornerHBT.lib hbt_{hbt}",
-        f".temp {temp}",
-        f".param vdd={vdd}",
+        f".lib {models}/cornerRES.lib res_typ",
+        f".lib {models}/cornerCAP.lib cap_typ",
+        f".lib {models}/cornerHBT.lib hbt_typ",
+        ".temp 27",
+        ".param vdd=1.4",
     ])
 
 

@@ -210,14 +210,21 @@ Operating point at tt
 Crossings of the operating ranges
 ---------------------------------
 
-``make crossings`` of 2026-12-23 ran every testbench once, on the schematic,
-at seven crossings outside the four sign-off corners: slow and cold at 1.5 V,
-fast and hot at 1.3 and 1.5 V, and slow devices with fast passives (and the
-reverse) hot and cold. ``doc/crossings.csv`` holds every figure. No row was
-missed. The closest are the bias rows, with Q2's current 9.8 % from 22 times
-iref (limit 10 %) when the devices are slow and the passives fast at 85 C, and
-mu at 1.024 (fast and hot at 1.5 V). The supply power reaches 16.3 mW at 1.5 V
-and 85 C with fast devices, where the 15 mW limit does not apply.
+``make crossings`` runs every testbench through ``signoff sim``, on the
+schematic, at seven crossings outside the four sign-off corners. Slow and cold
+at 1.5 V and fast and hot at 1.3 and 1.5 V move a sign-off corner with
+``--at``. Slow transistors with fast passives at 1.3 V, and fast transistors
+with slow passives at 1.5 V, each hot and cold, are the corners of
+``crossings/passives.toml``. ``doc/crossings.csv`` holds each row's value and
+signoff's verdict at each crossing.
+
+In the last run every row was met except the supply power, at 16.3 mW with
+fast devices at 85 C and 1.5 V and at 15.1 mW with fast devices and slow
+passives at 85 C and 1.5 V. The 15 mW limit is specified at 1.4 V and the
+typical corner only, but ``--corner`` makes signoff judge every row at the
+crossing. The closest of the other rows are the bias rows, with Q2's current
+9.8 % from 22 times iref (limit 10 %) when the devices are slow and the
+passives fast at 85 C, and mu at 1.024 (fast and hot at 1.5 V).
 
 Application notes
 -----------------

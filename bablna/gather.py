@@ -1,0 +1,202 @@
+"""Crossing table from signoff's sim folders"""
+
+import argparse
+import collections
+import csv
+import itertools
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+VALUE_HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+COLUMNS = ["crossing", "bench", "row", "where", "value", "unit", "netlist", "limit", "status", "about"]
+
+
+class GatherError(Exception):
+    pass
+
+
+def bench_names(config):
+    """Names of the [[bench]] entries of a configuration and of the files it includes."""
+    with Path(config).open("rb") as file:
+        table = tomllib.load(file)
+    names = []
+    if "include" in table:
+        names += bench_names(ROOT / table["include"])
+    return names + [bench["name"] for bench in table.get("bench", [])]
+
+
+def read_values(path):
+    """Lines of a sim's values.csv, in signoff's order."""
+    if not path.is_file():
+        raise GatherError(f"{path}: missing")
+    with path.open(newline="") as file:
+        lines = list(csv.reader(file))
+    if not lines or lines[0] != VALUE_HEADER:
+        raise GatherError(f"{path}: the header is not {','.join(VALUE_HEADER)}")
+
+    # Check each line
+    entries = []
+    for number, line in enumerate(lines[1:], 2):
+        if len(line) != len(VALUE_HEADER):
+            raise GatherError(f"{path}:{number}: {len(line)} fields, not {len(VALUE_HEADER)}")
+        entry = dict(zip(VALUE_HEADER, line))
+        if not entry["row"] or not entry["where"]:
+            raise GatherError(f"{path}:{number}: no row name or no place")
+        try:
+            value = float(entry["value"])
+        except ValueError:
+            raise GatherError(f"{path}:{number}: {entry['value']!r} is no number") from None
+        if not math.isfinite(value):
+            raise GatherError(f"{path}:{number}: {entry['value']!r} is no finite number")
+        entries.append(entry)
+    return entries
+
+
+def table_cells(line):
+    line = line.strip()
+    if len(line) < 2 or not line.startswith("|") or not line.endswith("|"):
+        raise ValueError
+    return [cell.strip().replace(r"\|", "|") for cell in re.split(r"(?<!\\)\|", line[1:-1])]
+
+
+def read_table(path):
+    """Rows of a sim's table.md, in signoff's order."""
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    try:
+        header = table_cells(lines[0])
+        rule = table_cells(lines[1])
+        rows = [table_cells(line) for line in lines[2:]]
+    except (IndexError, ValueError):
+        raise GatherError(f"{path}: not a markdown table") from None
+    if header != TABLE_HEADER or rule != ["---"] * len(TABLE_HEADER):
+        raise GatherError(f"{path}: the header is not {' | '.join(TABLE_HEADER)}")
+    for number, cells in enumerate(rows, 3):
+        if len(cells) != len(TABLE_HEADER):
+            raise GatherError(f"{path}:{number}: {len(cells)} cells, not {len(TABLE_HEADER)}")
+    return [dict(zip(TABLE_HEADER, cells)) for cells in rows]
+
+
+def same_figure(entry, row):
+    try:
+        worst = float(row["Worst"])
+    except ValueError:
+        return False
+    return (entry["where"] == row["Where"] and entry["unit"] == row["Unit"]
+            and math.isclose(float(entry["value"]), worst, rel_tol=1e-4, abs_tol=1e-12))
+
+
+def join(values, table, source):
+    """values.csv lines with the limit and status of their table.md row.
+
+    Both files list the rows in the same order, and values.csv leaves out
+    the rows that signoff measured nothing for. Each pair is checked on the
+    table's worst value, so a misaligned pair stops the join.
+    """
+    groups = [(name, list(lines)) for name, lines in itertools.groupby(values, key=lambda entry: entry["row"])]
+    names = [name for name, _ in groups]
+    if len(set(names)) != len(names):
+        raise GatherError(f"{source}: values.csv splits the lines of one row")
+    measured = [row for row in table if row["Worst"]]
+    if len(measured) != len(groups):
+        raise GatherError(f"{source}: table.md has {len(measured)} measured rows and values.csv {len(groups)}")
+
+    # Pair table rows with their values
+    joined = []
+    pending = iter(groups)
+    for row in table:
+        verdict = {"limit": row["Limit"], "status": row["Status"], "about": row["Row"]}
+        if not row["Worst"]:
+            joined.append({"row": "", "where": "", "value": "", "unit": row["Unit"], "netlist": ""} | verdict)
+            continue
+        name, entries = next(pending)
+        if not any(same_figure(entry, row) for entry in entries):
+            raise GatherError(f"{source}: the worst {row['Worst']} {row['Unit']} at {row['Where']} "
+                              f"in table.md is not among the values of {name}")
+        joined += [entry | verdict for entry in entries]
+    return joined
+
+
+def gather(folders):
+    """CSV lines of every sim folder, and the folders that gave values without a verdict."""
+    lines, unjudged = [], []
+    for folder in map(Path, folders):
+        place = {"crossing": folder.parent.name, "bench": folder.name}
+        source = f"{place['crossing']}/{place['bench']}"
+        values = read_values(folder / "spec" / "values.csv")
+
+        # Take the verdicts where signoff wrote them
+        table_path = folder / "spec" / "table.md"
+        if table_path.is_file():
+            entries = join(values, read_table(table_path), source)
+        else:
+            entries = [entry | {"limit": "", "status": "", "about": ""} for entry in values]
+            unjudged.append(source)
+        lines += [place | entry for entry in entries]
+    return lines, unjudged
+
+
+def write_table(path, lines, unjudged):
+    comments = [
+        "generated by make crossings",
+        "row, where, value, unit and netlist come from each sim's spec/values.csv, "
+        "and limit, status and about from its spec/table.md",
+        "signoff sim --corner judges every row at the crossing, also the rows that the lock keeps to tt",
+    ]
+    if any(not line["row"] for line in lines):
+        comments.append("a blank row and value mark a row that signoff measured nothing for; about names it")
+    if unjudged:
+        comments.append(f"no verdict, as signoff left no table.md: {' '.join(unjudged)}")
+
+    # Write comments, then the table
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as file:
+        file.writelines(f"# {comment}\n" for comment in comments)
+        writer = csv.DictWriter(file, COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(lines)
+
+
+def print_summary(path, lines, folders):
+    print(f"{len(lines)} lines from {len(folders)} sims written to {path}")
+    for status, count in collections.Counter(line["status"] or "no verdict" for line in lines).items():
+        print(f"  {count:4d} {status}")
+    for line in lines:
+        if not line["status"].startswith("met"):
+            figure = f"{line['value']} {line['unit']}".strip() or "no value"
+            print(f"  {line['crossing']} {line['row'] or line['about']}: {line['status'] or 'no verdict'}, "
+                  f"{figure} (limit {line['limit'] or 'unknown'})")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bablna.gather")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("benches", help="print the bench names of a configuration")
+    command.add_argument("config")
+    command = commands.add_parser("table", help="gather sim folders (.../CROSSING/BENCH) into one CSV")
+    command.add_argument("csv")
+    command.add_argument("folders", nargs="+")
+    arguments = parser.parse_args(argv)
+
+    if arguments.command == "benches":
+        print(" ".join(bench_names(arguments.config)))
+        return 0
+
+    try:
+        lines, unjudged = gather(arguments.folders)
+    except GatherError as error:
+        print(f"gather: {error}", file=sys.stderr)
+        return 1
+    write_table(arguments.csv, lines, unjudged)
+    print_summary(arguments.csv, lines, arguments.folders)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -59,7 +59,7 @@ make signoff    # every testbench at every corner, held to the limits
 make test       # the measurement code's tests on small ngspice decks
 ```
 
-Other targets: `make sizing` prints the first-stage sizing and the Friis noise budget, `make sim BENCH=noise CORNER=slow_hot` runs one testbench at one corner, `make plots` draws the datasheet curves from the last sign-off run, and `make crossings` runs every testbench at the crossings of the operating ranges and records the result in `doc/crossings.csv`.
+Other targets: `make sizing` prints the first-stage sizing and the Friis noise budget, `make sim BENCH=noise CORNER=slow_hot` runs one testbench at one corner, `make plots` draws the datasheet curves from the last sign-off run, and `make crossings` runs every testbench through `signoff sim` at the crossings of the operating ranges and gathers signoff's figures and verdicts into `doc/crossings.csv`. It runs two simulations at once, and `JOBS=1` runs one.
 
 To use the amplifier in your own deck, include `ip/lna.sp` and instantiate `lna rf_in rf_out iref vcc gnd`. Load the kit's corner libraries and the r3_cmc OSDI model that rppd needs.
 
@@ -69,7 +69,8 @@ To use the amplifier in your own deck, include `ip/lna.sp` and instantiate `lna 
 |---|---|
 | ip/ | one subcircuit a file: coil model, top level, core, first stage, second stage, follower, bias |
 | benches/ | ngspice testbenches: sparams, noise, startup, power, function |
-| bablna/ | Python: sizing, ngspice raw reader, S-parameter, noise-figure, two-tone and tone-gain measurement, plots |
+| bablna/ | Python: sizing, ngspice raw reader, S-parameter, noise-figure, two-tone and tone-gain measurement, plots, crossing table |
 | tests/ | pytest tests, their decks in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configuration and the pending list |
+| crossings/ | the corners of passives against transistors, which include the configuration |
 | doc/ | datasheet, design review, design failures, curves |
