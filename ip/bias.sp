@@ -11,8 +11,8 @@ xrf1 na bias1 gnd rppd w=1u l=5.18u b=0       ; 1.4k, 23 ns into 15.3 pF at slow
 * stage 2 reference
 xrc iref nb gnd rppd w=1u l=0.9u b=0          ; 300, lifts iref by 43 mV so the split moves less with beta
 xqb nb nbb neb gnd npn13G2 Nx=1               ; 144 uA, what is left of iref, so Ic2 = 30.7 x Ic(xqb)
-xrbb nb nbb gnd rppd w=1u l=519.6u b=0        ; 134k = 1.45 x 30.7 x R_f2, see below
-xreb neb gnd gnd rppd w=1u l=0.77u b=0        ; 268 = 30.7 x RE2 (107) plus 161 for xqb's emitter density, 2.6 times below Q2's (Nx=6)
+xrbb nb nbb gnd rppd w=1u l=754.94u b=0       ; 196k = 1.45 x 45 x R_f2, see below
+xreb neb gnd gnd rppd w=1u l=1.575u b=0       ; 480 = 45 x RE2 plus xqb's emitter density, 2.8 times below Q2's
 xrf2 nb b2 gnd rppd w=1u l=11.4u b=0          ; 3k, at least 2.5k (10 x RL1) at the bcs corner
 
 * Q2's base current is drawn from iref and robs leg B, so xrbb is made 45 % larger

@@ -2,11 +2,19 @@
 
 .subckt follower c2 rf_out vcc gnd
 
-* 10 emitters, the most one device takes, for the lowest re3 (2.9 ohm) at 0.3 mA per emitter
-xq3 vcc c2 e3 gnd npn13G2 Nx=10
+* AC coupling from Q2's collector, so Q2's collector can sit low for Vce headroom
+* while the follower keeps its own operating point. 1.95 pF against about 80 fF at b3
+xcc3 c2 b3 cap_cmim w=36u l=36u
 
-* 117 ohm pull-down gives 3 mA at tt from an emitter near 0.35 V. Width 6 um keeps the 4.2 mA of fast_cold at 60 % of the rppd limit (1.2 mA/um)
-xrpd e3 gnd gnd rppd w=6u l=2.45u b=0
+* base fed from vcc. Vcc minus Vbe3 stays near 0.55 V at tt, fast_cold and slow_hot,
+* because the supply and Vbe corners move together. 1.5k is 25 times the impedance at c2
+xrb3 vcc b3 gnd rppd w=2u l=11.27u b=0
+
+* 10 emitters, the most one device takes, for the lowest re3 (2.9 ohm) at 0.3 mA per emitter
+xq3 vcc b3 e3 gnd npn13G2 Nx=10
+
+* 183 ohm pull-down gives 3 mA at tt from an emitter near 0.55 V (2.1 mA slow_cold, 3.7 mA fast_cold)
+xrpd e3 gnd gnd rppd w=6u l=3.95u b=0
 
 * 9.8 pF output block in two halves, since one cmim is limited to 8 pF. 5.4 ohm of reactance at 3 GHz against the 50 ohm load
 xcouta e3 rf_out cap_cmim w=57u l=57u
