@@ -1,0 +1,46 @@
+bablna overdrive, one tone at a time at the rated maximum input
+.include ../ip/lna.sp
+
+.param pin=-40 ftone=6g
+.param vemf = {sqrt(0.4*pwr(10, pin/10))}
+
+* supply through bond wire and package resistance
+vsup sup 0 {vdd}
+lsup sup sup_r 0.5n
+rsup sup_r vcc 0.5
+biref 0 iref i = 200u*(temper + 273.15)/300.15
+
+vt src 0 dc 0 sin(0 {vemf} {ftone})
+rs src p1 50
+cac p1 rf_in 10p
+rload rf_out 0 50
+
+xlna rf_in rf_out iref vcc 0 lna
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save none
+save v(rf_out) v(vcc) v(xlna.xcore.c1) v(xlna.c2) v(xlna.xcore.xs2.e2a) v(xlna.xcore.xs2.e2b)
++ v(xlna.xcore.xfo.e3) v(xlna.xcore.xbi.na) v(xlna.xcore.xbi.nb) v(xlna.xcore.xbi.neb)
+
+* -40 dBm for the small-signal gain, then the rated maximum input, -24 dBm.
+* 40 ns lets the bias feeds settle under the signal before the last 2 ns are read.
+foreach tone 3g 6g 10g
+  foreach level -40 -24
+    alterparam ftone = $tone
+    alterparam pin = $level
+    reset
+    tran 1p 40n 0 1p
+    let vce_q1 = v(xlna.xcore.c1)
+    let vce_q2a = v(xlna.c2) - v(xlna.xcore.xs2.e2a)
+    let vce_q2b = v(xlna.c2) - v(xlna.xcore.xs2.e2b)
+    let vce_q3 = v(vcc) - v(xlna.xcore.xfo.e3)
+    let vce_qa = v(xlna.xcore.xbi.na)
+    let vce_qb = v(xlna.xcore.xbi.nb) - v(xlna.xcore.xbi.neb)
+    set name = "overdrive_{$tone}_{$level}.raw"
+    write $name v(rf_out) vce_q1 vce_q2a vce_q2b vce_q3 vce_qa vce_qb
+  end
+end
+.endc
+.end
