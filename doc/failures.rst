@@ -53,3 +53,26 @@ because the instance value is added to TNOM (27 C). Noise figures read about
 0.16 dB high. The noise testbench writes the source resistor as temp=-10.15,
 which is 290 K at every corner, and a pytest case measures the resistor's
 noise temperature at -40, 27 and 85 C.
+
+Stage 2 set IIP3 at the fast corner
+-----------------------------------
+
+With Q2 at 4.4 mA in 12 emitters and RE2 of 3.5 ohm, the two-tone testbench
+gave IIP3 of -21.1 dBm at fast_cold, 0.9 dB from the limit. The IM3 at Q2's
+collector, referred to the input, was -20.6 dBm, against -11.6 dBm at Q1's
+collector, and fast_cold carries 5 dB more gain than slow_hot, which costs IIP3
+one for one. Q2 now runs at 6.5 mA in 16 emitters with RE2 of 6.5 ohm, so
+gm2 (RE2 + re2) is near 2 instead of 1. IIP3 at fast_cold is -19.8 dBm and the
+power at tt 14.3 mW.
+
+Lowering Q2's collector starved the follower
+--------------------------------------------
+
+Q2's collector sat at 1.37 V at fast_cold, and a -25 dBm tone took its Vce to
+1.62 V. A larger collector feed resistor lowers that node, but the follower's
+base was wired to it, so its current followed. With a 60 ohm feed the follower
+fell from 3.0 to 2.0 mA at tt, S21 at slow_hot dropped to 12.6 dB and IIP3 did
+not improve. The follower is now AC-coupled through 1.95 pF and biased from
+vcc through 1.5 kohm. Vcc less Vbe3 is nearly the same at tt, fast_cold and
+slow_hot, so the follower runs at 2.5 to 3.7 mA over the sign-off corners
+while Q2's collector feed is 95 ohm.
