@@ -9,10 +9,4 @@ xs1 b1 c1 vcc gnd stage1
 xs2 c1 b2 c2 gnd stage2
 xfo c2 rf_out vcc gnd follower
 xbi iref bias1 b2 vcc gnd bias
-
-* estimated wire loads until drawn
-cw_b1 b1 gnd 5f
-cw_c1 c1 gnd 8f
-cw_b2 b2 gnd 5f
-cw_c2 c2 gnd 8f
 .ends lna_core
