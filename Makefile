@@ -4,6 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/bablna.toml
 CORNER ?= tt
 BENCH ?= sparams
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 JOBS ?= 2
 PASSIVES := crossings/passives.toml
@@ -26,7 +27,7 @@ CROSSINGS := slow_cold_high fast_hot_low fast_hot_high \
 BENCHES ?= $(shell $(PYTHON) -m bablna.gather benches $(CONFIG))
 CROSSING_RUNS = $(foreach crossing,$(CROSSINGS),$(foreach bench,$(BENCHES),$(CROSSING_DIR)/$(crossing)/$(bench)))
 
-.PHONY: setup sizing test sim signoff plots crossings crossing-runs clean FORCE
+.PHONY: setup sizing test sim signoff plots crossings crossing-runs layout layout-picture clean FORCE
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -59,6 +60,12 @@ $(CROSSING_DIR)/%.log: FORCE
 	@echo "== $(subst /, ,$*)"
 	@signoff sim $(crossing.$(patsubst %/,%,$(dir $*))) $(notdir $*) --samples 0 -j 1 --out $(CROSSING_DIR)/$* >$@ 2>&1; \
 	status=$$?; grep '^row ' $@ || tail -n 5 $@; [ $$status -le 1 ]
+
+layout:
+	$(KLAYOUT) -r layout/lna_core.py
+
+layout-picture: layout
+	$(KLAYOUT) -r layout/picture.py
 
 clean:
 	rm -rf build .pytest_cache
