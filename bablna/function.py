@@ -1,4 +1,4 @@
-# Tone gain and collector-emitter headroom
+# Tone gain and collector-emitter range
 
 import os
 import sys
@@ -71,6 +71,16 @@ def highest_vce(vectors):
     return worst, peaks[worst]
 
 
+def lowest_vce(vectors):
+    """Smallest collector-emitter voltage over time among the vce_ vectors."""
+    names = [name for name in vectors if is_vce(name)]
+    if not names:
+        raise ValueError("no vce_ vectors in the run")
+    troughs = {name: float(np.min(vectors[name])) for name in names}
+    worst = min(troughs, key=troughs.get)
+    return worst, troughs[worst]
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -84,17 +94,19 @@ def main():
         gains = transducer_gain_db(amplitudes, TONE_EMF_V, SOURCE_OHM, LOAD_OHM)
         vectors = {name: plot[name] for name in plot.names if is_vce(name)}
         device, vce = highest_vce(vectors)
+        low_device, low_vce = lowest_vce(vectors)
     except (OSError, ValueError) as error:
         print(f"function: {error}", file=sys.stderr)
         return 1
     for frequency, gain in zip(TONES_HZ, gains):
         print(f"tone {frequency / 1e9:g} GHz: gain {gain:.2f} dB")
-    print(f"highest Vce in {device}")
-    if not np.all(np.isfinite(gains)) or not np.isfinite(vce):
+    print(f"highest Vce in {device}, lowest in {low_device}")
+    if not np.all(np.isfinite(gains)) or not np.isfinite(vce) or not np.isfinite(low_vce):
         print("function: a figure is not finite", file=sys.stderr)
         return 1
     print(f"gain_min_db = {worst_gain(gains):.4f}")
     print(f"vce_max_v = {vce:.4f}")
+    print(f"vce_min_v = {low_vce:.4f}")
     return 0
 
 

@@ -47,7 +47,7 @@ def run_twotone(arguments):
     result = twotone.measure(
         plot.vector("time"), plot.vector(arguments.vector), arguments.f1, arguments.f2,
         arguments.vemf, rs=arguments.rs, skip=arguments.skip)
-    return {"iip3_dbm": result.iip3_dbm}
+    return {arguments.name: result.iip3_dbm}
 
 
 def parse(argv):
@@ -72,6 +72,7 @@ def parse(argv):
     command.add_argument("--vemf", type=float, required=True, help="EMF amplitude of each tone in V")
     command.add_argument("--rs", type=float, default=50.0, help="source resistance in ohm")
     command.add_argument("--skip", type=float, default=0.0, help="start-up time to discard in s")
+    command.add_argument("--name", default="iip3_dbm", help="figure name to print")
     command.set_defaults(run=run_twotone)
     return parser.parse_args(argv)
 

@@ -1,4 +1,4 @@
-bablna overdrive, one tone at a time at the rated maximum input
+bablna overdrive, one tone at a time up to 4 dB above the rated maximum input
 .include ../ip/lna.sp
 
 .param pin=-40 ftone=6g
@@ -24,10 +24,11 @@ save none
 save v(rf_out) v(vcc) v(xlna.xcore.c1) v(xlna.c2) v(xlna.xcore.xs2.e2a) v(xlna.xcore.xs2.e2b)
 + v(xlna.xcore.xfo.e3) v(xlna.xcore.xbi.na) v(xlna.xcore.xbi.nb) v(xlna.xcore.xbi.neb)
 
-* -40 dBm for the small-signal gain, then the rated maximum input, -24 dBm.
-* 40 ns lets the bias feeds settle under the signal before the last 2 ns are read.
+* -40 dBm for the small-signal gain, then 2 dB steps through the 1 dB compression
+* point to 4 dB above the rated maximum input, -24 dBm. 40 ns lets the bias feeds
+* settle under the signal before the last 2 ns are read.
 foreach tone 3g 6g 10g
-  foreach level -40 -24
+  foreach level -40 -34 -32 -30 -28 -26 -24 -22 -20
     alterparam ftone = $tone
     alterparam pin = $level
     reset

@@ -67,6 +67,14 @@ def test_highest_vce_both_orders():
         function.highest_vce({"v(out)": high})
 
 
+def test_lowest_vce_both_orders():
+    low, high = np.array([0.8, 0.5]), np.array([1.1, 1.4])
+    assert function.lowest_vce({"vce_a": high, "vce_b": low}) == ("vce_b", 0.5)
+    assert function.lowest_vce({"vce_a": low, "vce_b": high}) == ("vce_a", 0.5)
+    with pytest.raises(ValueError):
+        function.lowest_vce({"v(out)": low})
+
+
 def test_window_must_hold_whole_periods():
     time, voltage = three_tones([1.0, 1.0, 1.0])
     with pytest.raises(ValueError):
@@ -81,6 +89,7 @@ def test_attenuator_run(spice):
     values = figures(result)
     assert values["gain_min_db"] == pytest.approx(-6.0206, abs=0.02)
     assert values["vce_max_v"] == pytest.approx(1.4, abs=1e-3)
+    assert values["vce_min_v"] == pytest.approx(0.8, abs=1e-3)
 
 
 def test_attenuator_run_double_emf(spice):

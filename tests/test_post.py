@@ -122,3 +122,11 @@ def test_twotone_figure(spice):
     assert result.returncode == 0
     hand = 10 * math.log10(abs(4 - 2.25 * 80 * 0.05 ** 2) / (1.5 * 80 * 50) / 1e-3)
     assert figures(result)["iip3_dbm"] == pytest.approx(hand, abs=0.2)
+
+
+def test_twotone_figure_named(spice):
+    folder = spice("cubic_twotone.sp", a3=-80, vemf=0.1)
+    result = post("twotone", "--f1", "5.1e9", "--f2", "5e9", "--vemf", "0.1", "--name", "iip3_low_dbm",
+                  folder=folder)
+    assert result.returncode == 0
+    assert list(figures(result)) == ["iip3_low_dbm"]

@@ -1,21 +1,21 @@
-One tone at a time through a 6 dB attenuator that compresses at the rated input
+One tone at a time through a 6 dB attenuator that compresses above -30 dBm
 * The source sees a matched 50 ohm, and the output is half of that node, 6 dB
-* below a through. At -24 dBm its output is scaled by
-* comp (1 dB, 0.8913, unless a test sets it), and at 10 GHz by comp2 as well.
-* Two probe nodes stand in for collector-emitter voltages with known peaks.
-.param pin=-40 ftone=6g comp=0.8913 comp2=1 vlow=0.9 vhigh=1.2
+* below a through. Above -30 dBm the output falls by slope dB for each dB of
+* input, and at 10 GHz by slope10 instead. Two probe nodes stand in for
+* collector-emitter voltages: vlow is flat, and vhigh rises by 10 mV a dB.
+.param pin=-40 ftone=6g slope=0.25 slope10=0.25 vlow=0.9 vhigh=1.0
 .param vemf = {sqrt(0.4*pwr(10, pin/10))}
-.param scale = {pin > -30 ? comp : 1}
-.param scale2 = {pin > -30 && ftone > 8e9 ? comp2 : 1}
+.param drop = {max(0, pin + 30)*(ftone > 8e9 ? slope10 : slope)}
+.param phigh = {vhigh + 0.01*(pin + 40)}
 vt src 0 dc 0 sin(0 {vemf} {ftone})
 rs src in 50
 rin in 0 50
-bout rf_out 0 v = 0.5*v(in)*{scale*scale2}
+bout rf_out 0 v = 0.5*v(in)*{pwr(10, -drop/20)}
 vlow low 0 dc {vlow} sin({vlow} 0.1 1g)
-vhigh high 0 dc {vhigh} sin({vhigh} 0.2 1g)
+vhigh high 0 dc {phigh} sin({phigh} 0.2 1g)
 .control
 foreach tone 3g 6g 10g
-  foreach level -40 -24
+  foreach level -40 -34 -32 -30 -28 -26 -24 -22 -20
     alterparam ftone = $tone
     alterparam pin = $level
     reset
