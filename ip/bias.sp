@@ -2,22 +2,31 @@
 
 .subckt bias iref bias1 b2 vcc gnd
 
-* stage 1 reference
-xrs iref na gnd rppd w=1u l=10.43u b=0        ; 2.75k, drops the 137 mV between the legs at 50 uA and so sets leg A's share of iref
-xqa na nab gnd gnd npn13G2 Nx=1               ; 50 uA in one emitter, Q1's density, so Ic1 = 18 x Ic(xqa)
-xrba na nab gnd rppd w=1u l=97.82u b=0        ; 25.2k = 18 x R_f1, repeats Q1's base-current drop
-xrf1 na bias1 gnd rppd w=1u l=5.18u b=0       ; 1.4k, 23 ns into 15.3 pF at slow_cold (start-up limit 26 ns)
+* split iref between the legs
+xrs iref na gnd rppd w=2u l=24.5u b=0         ; 3.2k, drops 168 mV at 51 uA and so gives leg A a quarter of iref
+xrc iref nb gnd rppd w=4u l=3.26u b=0         ; 230, sets the iref node at 0.99 V at slow_hot, under the 1.0 V that the PTAT source needs
 
-* stage 2 reference
-xrc iref nb gnd rppd w=1u l=0.9u b=0          ; 300, lifts iref by 43 mV so the split moves less with beta
-xqb nb nbb neb gnd npn13G2 Nx=1               ; 144 uA, what is left of iref, so Ic2 = 30.7 x Ic(xqb)
-xrbb nb nbb gnd rppd w=1u l=754.94u b=0       ; 196k = 1.45 x 45 x R_f2, see below
-xreb neb gnd gnd rppd w=1u l=1.575u b=0       ; 480 = 45 x RE2 plus xqb's emitter density, 2.8 times below Q2's
+* copy Q1 at its own density
+xqa na na gnd gnd npn13G2 Nx=1                ; 50 uA in one emitter, Q1's density, so Ic1 = 18 x Ic(xqa)
+xrf1 na bias1 gnd rppd w=1u l=4.09u b=0       ; 1.13k, 19 ns into 15.3 pF at slow_cold (start-up limit 26 ns)
+
+* copy Q2 in two unit cells
+xqb nb nbb neb gnd npn13G2 Nx=1               ; 69 uA, what is left of iref split over two cells, so Ic2 = 47 x Ic(xqb + xqb2)
+xreb neb gnd gnd rppd w=4u l=17.77u b=0       ; 1.17k, 94 x RE2 for Q2's emitter drop plus 560 for the Vbe step to Q2's density (5.9 times), less Q2's own emitter resistance
+xqb2 nb nbb neb2 gnd npn13G2 Nx=1             ; second draw, cuts the cells' share of Q2's mismatch by sqrt(2)
+xreb2 neb2 gnd gnd rppd w=4u l=17.77u b=0     ; as xreb
+xrbb nb nbb gnd rppd w=1u l=1020.2u b=0       ; 264k = 1.87 x 47 x R_f2, see below
 xrf2 nb b2 gnd rppd w=1u l=11.4u b=0          ; 3k, at least 2.5k (10 x RL1) at the bcs corner
 
-* Q2's base current is drawn from iref and robs leg B, so xrbb is made 45 % larger
-* than the plain 30.7 x R_f2. The extra drop raises nb by about the amount the
-* robbed current takes away, which keeps Ic2 within 4 % at every corner (beta 290
-* to 2900).
+* The base currents of Q1 and Q2 are drawn from iref, 5 % of it at tt and 12 % at
+* slow_hot. xrbb is made 87 % larger than the plain 47 x R_f2, so its extra drop
+* lifts nb and the iref node as beta falls. That returns the robbed current to leg B
+* and pushes more into leg A through xrs, which also covers Q1's drop on R_f1, so xqa
+* needs no base resistor. Ic1 and Ic2 stay within 5 % at the four corners (beta 290
+* to 3700).
+*
+* Layout: xqb and xqb2 sit side by side, each with its own xreb in one orientation,
+* next to Q2. xqa sits next to Q1 in the same orientation. xrs, xrc and the two xreb
+* are the precision resistors: keep them in one orientation near the references.
 * vcc is not used.
 .ends bias
