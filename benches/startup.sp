@@ -69,14 +69,14 @@ echo "xbi.xqb $&early $&final $&error"
 let worst = max(worst, error)
 echo "settle_error_pct = $&worst"
 
-* stage currents against the mirror ratios, 4.5 and 32.5 times iref
+* stage currents against the mirror ratios, 4.5 and 30 times iref
 meas tran iref_final find i(viref) at=3u
 meas tran ic1a find @q.xlna.xcore.xs1.xq1a.qnpn13g2[ic] at=3u
 meas tran ic1b find @q.xlna.xcore.xs1.xq1b.qnpn13g2[ic] at=3u
 meas tran ic2a find @q.xlna.xcore.xs2.xq2a.qnpn13g2[ic] at=3u
 meas tran ic2b find @q.xlna.xcore.xs2.xq2b.qnpn13g2[ic] at=3u
 let ic1_error = 100*abs((ic1a + ic1b)/(4.5*iref_final) - 1)
-let ic2_error = 100*abs((ic2a + ic2b)/(32.5*iref_final) - 1)
+let ic2_error = 100*abs((ic2a + ic2b)/(30*iref_final) - 1)
 echo "ic1_error_pct = $&ic1_error"
 echo "ic2_error_pct = $&ic2_error"
 .endc

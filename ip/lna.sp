@@ -16,11 +16,11 @@ xl2 rf_in b1 coil l=0.8n
 * C_dec, an RF ground for L1. With C1 and C_ac it sets the start-up time.
 xcdec bias1 gnd cap_cmim w=57.7u l=57.7u
 
-* L3 and its feed. The 83 + 12 ohm drop sets Q2's collector near 1.1 V at fast_cold,
+* L3 and its feed. The 75 + 12 ohm drop sets Q2's collector near 1.1 V at fast_cold,
 * so Vce stays under 1.5 V up to the rated input, and near 0.8 V at slow_hot, where
 * the gain still holds (0.64 V Vce at 7.8 mA)
 xl3 vcc_l3 nl3 coil l=1n
-xrl3 vcc vcc_l3 gnd rppd w=10u l=2.92u b=0
+xrl3 vcc vcc_l3 gnd rppd w=10u l=2.62u b=0
 
 * 12 ohm in series with L3 lifts the load at 3 GHz, where the gain is lowest,
 * by 1.1 dB and at 10 GHz by 0.1 dB

@@ -5,7 +5,7 @@
 * 1.95 pF coupling, about 30 times Q2's input, so little signal is lost in the divider and the high-pass corner with R_f2 sits near 40 MHz
 xcc2 c1 b2 cap_cmim w=36u l=36u
 
-* two 8-emitter halves (16 in all), 0.41 mA per emitter at 6.5 mA. The current and
+* two 8-emitter halves (16 in all), 0.38 mA per emitter at 6.0 mA. The current and
 * the heavier degeneration below are for IIP3: at 4.4 mA and 3.5 ohm stage 2 set
 * IIP3 near -21 dBm at fast_cold
 xq2a c2 b2 e2a gnd npn13G2 Nx=8
