@@ -22,7 +22,7 @@ xlna rf_in rf_out iref vcc 0 lna
 set num_threads=1
 save none
 save v(rf_out) v(vcc) v(xlna.xcore.c1) v(xlna.c2) v(xlna.xcore.xs2.e2a) v(xlna.xcore.xs2.e2b)
-+ v(xlna.xcore.xfo.e3) v(xlna.xcore.xbi.na) v(xlna.xcore.xbi.nb) v(xlna.xcore.xbi.neb)
++ v(xlna.xcore.xfo.e3) v(xlna.xcore.xbi.na) v(xlna.xcore.xbi.nb) v(xlna.xcore.xbi.neb) v(xlna.xcore.xbi.neb2)
 tran 1p 10n 0 1p
 
 * collector-emitter voltage of every transistor
@@ -32,6 +32,7 @@ let vce_q2b = v(xlna.c2) - v(xlna.xcore.xs2.e2b)
 let vce_q3 = v(vcc) - v(xlna.xcore.xfo.e3)
 let vce_qa = v(xlna.xcore.xbi.na)
 let vce_qb = v(xlna.xcore.xbi.nb) - v(xlna.xcore.xbi.neb)
-write function.raw v(rf_out) vce_q1 vce_q2a vce_q2b vce_q3 vce_qa vce_qb
+let vce_qb2 = v(xlna.xcore.xbi.nb) - v(xlna.xcore.xbi.neb2)
+write function.raw v(rf_out) vce_q1 vce_q2a vce_q2b vce_q3 vce_qa vce_qb vce_qb2
 .endc
 .end

@@ -22,7 +22,7 @@ xlna rf_in rf_out iref vcc 0 lna
 set num_threads=1
 save none
 save v(rf_out) v(vcc) v(xlna.xcore.c1) v(xlna.c2) v(xlna.xcore.xs2.e2a) v(xlna.xcore.xs2.e2b)
-+ v(xlna.xcore.xfo.e3) v(xlna.xcore.xbi.na) v(xlna.xcore.xbi.nb) v(xlna.xcore.xbi.neb)
++ v(xlna.xcore.xfo.e3) v(xlna.xcore.xbi.na) v(xlna.xcore.xbi.nb) v(xlna.xcore.xbi.neb) v(xlna.xcore.xbi.neb2)
 
 * -40 dBm for the small-signal gain, then 2 dB steps through the 1 dB compression
 * point to 4 dB above the rated maximum input, -24 dBm. 40 ns lets the bias feeds
@@ -39,8 +39,9 @@ foreach tone 3g 6g 10g
     let vce_q3 = v(vcc) - v(xlna.xcore.xfo.e3)
     let vce_qa = v(xlna.xcore.xbi.na)
     let vce_qb = v(xlna.xcore.xbi.nb) - v(xlna.xcore.xbi.neb)
+    let vce_qb2 = v(xlna.xcore.xbi.nb) - v(xlna.xcore.xbi.neb2)
     set name = "overdrive_{$tone}_{$level}.raw"
-    write $name v(rf_out) vce_q1 vce_q2a vce_q2b vce_q3 vce_qa vce_qb
+    write $name v(rf_out) vce_q1 vce_q2a vce_q2b vce_q3 vce_qa vce_qb vce_qb2
   end
 end
 .endc
