@@ -12,18 +12,26 @@ CROSSING_DIR := build/crossings
 
 # supply and temperature against the sign-off corners
 crossing.slow_cold_high := $(CONFIG) --corner slow_cold --at temp=-40 --at vdd=1.5
+crossing.slow_hot_high := $(CONFIG) --corner slow_hot --at temp=85 --at vdd=1.5
+crossing.fast_cold_low := $(CONFIG) --corner fast_cold --at temp=-40 --at vdd=1.3
 crossing.fast_hot_low := $(CONFIG) --corner fast_cold --at temp=85 --at vdd=1.3
 crossing.fast_hot_high := $(CONFIG) --corner fast_cold --at temp=85 --at vdd=1.5
 
-# passives against transistors
+# passives against transistors, at both supplies
 crossing.slow_devices_fast_passives_hot := $(PASSIVES) --corner slow_devices_fast_passives_hot
 crossing.slow_devices_fast_passives_cold := $(PASSIVES) --corner slow_devices_fast_passives_cold
+crossing.slow_devices_fast_passives_hot_high := $(PASSIVES) --corner slow_devices_fast_passives_hot --at vdd=1.5
+crossing.slow_devices_fast_passives_cold_high := $(PASSIVES) --corner slow_devices_fast_passives_cold --at vdd=1.5
 crossing.fast_devices_slow_passives_cold := $(PASSIVES) --corner fast_devices_slow_passives_cold
 crossing.fast_devices_slow_passives_hot := $(PASSIVES) --corner fast_devices_slow_passives_hot
+crossing.fast_devices_slow_passives_cold_low := $(PASSIVES) --corner fast_devices_slow_passives_cold --at vdd=1.3
+crossing.fast_devices_slow_passives_hot_low := $(PASSIVES) --corner fast_devices_slow_passives_hot --at vdd=1.3
 
-CROSSINGS := slow_cold_high fast_hot_low fast_hot_high \
+CROSSINGS := slow_cold_high slow_hot_high fast_cold_low fast_hot_low fast_hot_high \
 	slow_devices_fast_passives_hot slow_devices_fast_passives_cold \
-	fast_devices_slow_passives_cold fast_devices_slow_passives_hot
+	slow_devices_fast_passives_hot_high slow_devices_fast_passives_cold_high \
+	fast_devices_slow_passives_cold fast_devices_slow_passives_hot \
+	fast_devices_slow_passives_cold_low fast_devices_slow_passives_hot_low
 BENCHES ?= $(shell $(PYTHON) -m bablna.gather benches $(CONFIG))
 CROSSING_RUNS = $(foreach crossing,$(CROSSINGS),$(foreach bench,$(BENCHES),$(CROSSING_DIR)/$(crossing)/$(bench)))
 

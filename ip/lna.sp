@@ -44,4 +44,11 @@ xcdampd vcc vdamp cap_cmim w=70u l=70u
 xrdamp vdamp gnd gnd rppd w=40u l=0.2u b=0
 
 xcore b1 bias1 c2 rf_out iref vcc gnd lna_core
+
+* estimated loads of the undrawn wiring from the core's edge to the coils and pads
+cw_rf_in rf_in gnd 10f
+cw_b1 b1 gnd 4f
+cw_bias1 bias1 gnd 4f
+cw_c2 c2 gnd 6f
+cw_rf_out rf_out gnd 10f
 .ends lna
