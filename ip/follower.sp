@@ -3,8 +3,10 @@
 .subckt follower c2 rf_out vcc gnd
 
 * AC coupling from Q2's collector, so Q2's collector can sit low for Vce headroom
-* while the follower keeps its own operating point. 1.95 pF against about 80 fF at b3
-xcc3 c2 b3 cap_cmim w=36u l=36u
+* while the follower keeps its own operating point. 1.95 pF against about 80 fF at b3.
+* The first terminal is the top plate. The bottom plate, with its 14 fF to substrate, is placed on c2,
+* so it stays out of the divider at the high-impedance b3
+xcc3 b3 c2 cap_cmim w=36u l=36u
 
 * base fed from vcc. Vcc minus Vbe3 stays near 0.55 V at tt, fast_cold and slow_hot,
 * because the supply and Vbe corners move together. 1.5k is 25 times the impedance at c2

@@ -2,8 +2,10 @@
 
 .subckt stage2 c1 b2 c2 gnd
 
-* 1.95 pF coupling, about 30 times Q2's input, so little signal is lost in the divider and the high-pass corner with R_f2 sits near 40 MHz
-xcc2 c1 b2 cap_cmim w=36u l=36u
+* 1.95 pF coupling, about 30 times Q2's input, so little signal is lost in the divider and the high-pass corner with R_f2 sits near 40 MHz.
+* The first terminal is the top plate. The bottom plate, with its 14 fF to substrate, is placed on c1,
+* where it costs slightly less gain than on b2
+xcc2 b2 c1 cap_cmim w=36u l=36u
 
 * two 8-emitter halves (16 in all), 0.38 mA per emitter at 6.0 mA. The current and
 * the heavier degeneration below are for IIP3: at 4.4 mA and 3.5 ohm stage 2 set
