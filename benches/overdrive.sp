@@ -21,8 +21,8 @@ xlna rf_in rf_out iref vcc 0 lna
 .control
 set num_threads=1
 save none
-save v(rf_out) v(vcc) v(xlna.xcore.c1) v(xlna.c2) v(xlna.xcore.xs2.e2a) v(xlna.xcore.xs2.e2b)
-+ v(xlna.xcore.xfo.e3) v(xlna.xcore.xbi.na) v(xlna.xcore.xbi.nb) v(xlna.xcore.xbi.neb) v(xlna.xcore.xbi.neb2)
+save v(rf_out) v(vcc) v(xlna.xcore.c1) v(xlna.c2) v(xlna.xcore.e2a) v(xlna.xcore.e2b)
++ v(xlna.xcore.e3) v(xlna.xcore.na) v(xlna.xcore.nb) v(xlna.xcore.neb) v(xlna.xcore.neb2)
 
 * -40 dBm for the small-signal gain, then 2 dB steps through the 1 dB compression
 * point to 4 dB above the rated maximum input, -24 dBm. 40 ns lets the bias feeds
@@ -34,12 +34,12 @@ foreach tone 3g 6g 10g
     reset
     tran 1p 40n 0 1p
     let vce_q1 = v(xlna.xcore.c1)
-    let vce_q2a = v(xlna.c2) - v(xlna.xcore.xs2.e2a)
-    let vce_q2b = v(xlna.c2) - v(xlna.xcore.xs2.e2b)
-    let vce_q3 = v(vcc) - v(xlna.xcore.xfo.e3)
-    let vce_qa = v(xlna.xcore.xbi.na)
-    let vce_qb = v(xlna.xcore.xbi.nb) - v(xlna.xcore.xbi.neb)
-    let vce_qb2 = v(xlna.xcore.xbi.nb) - v(xlna.xcore.xbi.neb2)
+    let vce_q2a = v(xlna.c2) - v(xlna.xcore.e2a)
+    let vce_q2b = v(xlna.c2) - v(xlna.xcore.e2b)
+    let vce_q3 = v(vcc) - v(xlna.xcore.e3)
+    let vce_qa = v(xlna.xcore.na)
+    let vce_qb = v(xlna.xcore.nb) - v(xlna.xcore.neb)
+    let vce_qb2 = v(xlna.xcore.nb) - v(xlna.xcore.neb2)
     set name = "overdrive_{$tone}_{$level}.raw"
     write $name v(rf_out) vce_q1 vce_q2a vce_q2b vce_q3 vce_qa vce_qb vce_qb2
   end

@@ -16,67 +16,45 @@ rload rf_out 0 50
 
 xlna rf_in rf_out iref vcc 0 lna
 
+* replica of RL1 across RL1's own voltage, for Q1's current. The core is
+* extracted flat, so the transistors cannot be probed by name.
+brl1 rl1_top 0 v = v(vcc) - v(xlna.xcore.c1)
+vrl1 rl1_top rl1_in 0
+xrl1 rl1_in 0 0 rppd w=2u l=1.66u b=0
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save none
-save i(viref)
-save @q.xlna.xcore.xs1.xq1a.qnpn13g2[ic]
-save @q.xlna.xcore.xs1.xq1b.qnpn13g2[ic]
-save @q.xlna.xcore.xs2.xq2a.qnpn13g2[ic]
-save @q.xlna.xcore.xs2.xq2b.qnpn13g2[ic]
-save @q.xlna.xcore.xfo.xq3.qnpn13g2[ic]
-save @q.xlna.xcore.xbi.xqa.qnpn13g2[ic]
-save @q.xlna.xcore.xbi.xqb.qnpn13g2[ic]
+save i(viref) i(vrl1) v(vcc) v(iref) v(xlna.xcore.c1) v(xlna.xcore.e3) v(xlna.xcore.na)
++ v(xlna.xcore.neb) v(xlna.xcore.neb2) l.xlna.xl3.lcore#branch
 tran 0.5n 3u 0 1n
 
-* every collector 200 ns after the ramp against its value at 3 us
+* Each current 200 ns after the ramp against its value at 3 us: Q1 through
+* RL1's drop, Q2 through L3, Q3 through its pull-down, the references through
+* their feed and emitter resistors
+let drop_q1 = v(vcc) - v(xlna.xcore.c1)
+let current_q2 = abs(l.xlna.xl3.lcore#branch)
+let drop_q3 = v(xlna.xcore.e3)
+let drop_qa = v(iref) - v(xlna.xcore.na)
+let drop_qb = v(xlna.xcore.neb)
+let drop_qb2 = v(xlna.xcore.neb2)
 let worst = 0
-meas tran early find @q.xlna.xcore.xs1.xq1a.qnpn13g2[ic] at=1.2u
-meas tran final find @q.xlna.xcore.xs1.xq1a.qnpn13g2[ic] at=3u
-let error = 100*abs(early/final - 1)
-echo "xs1.xq1a $&early $&final $&error"
-let worst = max(worst, error)
-meas tran early find @q.xlna.xcore.xs1.xq1b.qnpn13g2[ic] at=1.2u
-meas tran final find @q.xlna.xcore.xs1.xq1b.qnpn13g2[ic] at=3u
-let error = 100*abs(early/final - 1)
-echo "xs1.xq1b $&early $&final $&error"
-let worst = max(worst, error)
-meas tran early find @q.xlna.xcore.xs2.xq2a.qnpn13g2[ic] at=1.2u
-meas tran final find @q.xlna.xcore.xs2.xq2a.qnpn13g2[ic] at=3u
-let error = 100*abs(early/final - 1)
-echo "xs2.xq2a $&early $&final $&error"
-let worst = max(worst, error)
-meas tran early find @q.xlna.xcore.xs2.xq2b.qnpn13g2[ic] at=1.2u
-meas tran final find @q.xlna.xcore.xs2.xq2b.qnpn13g2[ic] at=3u
-let error = 100*abs(early/final - 1)
-echo "xs2.xq2b $&early $&final $&error"
-let worst = max(worst, error)
-meas tran early find @q.xlna.xcore.xfo.xq3.qnpn13g2[ic] at=1.2u
-meas tran final find @q.xlna.xcore.xfo.xq3.qnpn13g2[ic] at=3u
-let error = 100*abs(early/final - 1)
-echo "xfo.xq3 $&early $&final $&error"
-let worst = max(worst, error)
-meas tran early find @q.xlna.xcore.xbi.xqa.qnpn13g2[ic] at=1.2u
-meas tran final find @q.xlna.xcore.xbi.xqa.qnpn13g2[ic] at=3u
-let error = 100*abs(early/final - 1)
-echo "xbi.xqa $&early $&final $&error"
-let worst = max(worst, error)
-meas tran early find @q.xlna.xcore.xbi.xqb.qnpn13g2[ic] at=1.2u
-meas tran final find @q.xlna.xcore.xbi.xqb.qnpn13g2[ic] at=3u
-let error = 100*abs(early/final - 1)
-echo "xbi.xqb $&early $&final $&error"
-let worst = max(worst, error)
+foreach name drop_q1 current_q2 drop_q3 drop_qa drop_qb drop_qb2
+  meas tran early find $name at=1.2u
+  meas tran final find $name at=3u
+  let error = 100*abs(early/final - 1)
+  echo "$name $&early $&final $&error"
+  let worst = max(worst, error)
+end
 echo "settle_error_pct = $&worst"
 
 * stage currents against the mirror ratios, 4.5 and 30 times iref
 meas tran iref_final find i(viref) at=3u
-meas tran ic1a find @q.xlna.xcore.xs1.xq1a.qnpn13g2[ic] at=3u
-meas tran ic1b find @q.xlna.xcore.xs1.xq1b.qnpn13g2[ic] at=3u
-meas tran ic2a find @q.xlna.xcore.xs2.xq2a.qnpn13g2[ic] at=3u
-meas tran ic2b find @q.xlna.xcore.xs2.xq2b.qnpn13g2[ic] at=3u
-let ic1_error = 100*abs((ic1a + ic1b)/(4.5*iref_final) - 1)
-let ic2_error = 100*abs((ic2a + ic2b)/(30*iref_final) - 1)
+meas tran ic1 find i(vrl1) at=3u
+meas tran ic2 find current_q2 at=3u
+let ic1_error = 100*abs(ic1/(4.5*iref_final) - 1)
+let ic2_error = 100*abs(ic2/(30*iref_final) - 1)
 echo "ic1_error_pct = $&ic1_error"
 echo "ic2_error_pct = $&ic2_error"
 .endc

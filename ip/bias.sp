@@ -1,6 +1,6 @@
 * bablna bias mirror
 
-.subckt bias iref bias1 b2 vcc gnd
+.subckt bias iref bias1 b2 na nb neb neb2 vcc gnd
 
 * split iref between the legs
 xrs iref na gnd rppd w=2u l=23.19u b=0         ; 3.05k, drops 153 mV at 50 uA and so gives leg A a quarter of iref

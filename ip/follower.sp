@@ -1,6 +1,6 @@
 * bablna follower
 
-.subckt follower c2 rf_out vcc gnd
+.subckt follower c2 rf_out e3 vcc gnd
 
 * AC coupling from Q2's collector, so Q2's collector can sit low for Vce headroom
 * while the follower keeps its own operating point. 1.95 pF against about 80 fF at b3.

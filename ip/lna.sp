@@ -16,9 +16,9 @@ xl2 rf_in b1 coil l=0.8n
 * C_dec, an RF ground for L1. With C1 and C_ac it sets the start-up time.
 xcdec bias1 gnd cap_cmim w=57.7u l=57.7u
 
-* L3 and its feed. The 75 + 12 ohm drop sets Q2's collector near 1.1 V at fast_cold,
-* so Vce stays under 1.5 V up to the rated input, and near 0.8 V at slow_hot, where
-* the gain still holds (0.64 V Vce at 7.8 mA)
+* L3 and its feed. The 75 + 12 ohm drop sets Q2's Vce near 1.15 V at fast_cold, so
+* it stays under 1.5 V up to the rated input, and near 0.5 V at slow_hot, above the
+* 0.4 V bottom of the range that the HBT card is fitted over
 xl3 vcc_l3 nl3 coil l=1n
 xrl3 vcc vcc_l3 gnd rppd w=10u l=2.62u b=0
 

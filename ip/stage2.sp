@@ -1,6 +1,6 @@
 * bablna stage 2
 
-.subckt stage2 c1 b2 c2 gnd
+.subckt stage2 c1 b2 c2 e2a e2b gnd
 
 * 1.95 pF coupling, about 30 times Q2's input, so little signal is lost in the divider and the high-pass corner with R_f2 sits near 40 MHz.
 * The first terminal is the top plate. The bottom plate, with its 14 fF to substrate, is placed on c1,

@@ -392,10 +392,10 @@ for name, t, q in (("xq2a", re2a.top, q2a), ("xqb", reb_top, qb),
 
 # Name the emitter nets of the mirrored pairs, which the extraction cannot
 # tell apart by their wiring, so the testbenches' probes find them
-net_name("M2", "xs2/e2a", re2a.centre, re2a.top[1] + 0.5)
-net_name("M2", "xs2/e2b", re2b.centre, re2b.top[1] + 0.5)
-net_name("M2", "xbi/neb", (reb_top[0] + reb_top[2]) / 2, reb_top[1] + 0.5)
-net_name("M2", "xbi/neb2", (reb2_top[0] + reb2_top[2]) / 2, reb2_top[1] + 0.5)
+net_name("M2", "e2a", re2a.centre, re2a.top[1] + 0.5)
+net_name("M2", "e2b", re2b.centre, re2b.top[1] + 0.5)
+net_name("M2", "neb", (reb_top[0] + reb_top[2]) / 2, reb_top[1] + 0.5)
+net_name("M2", "neb2", (reb2_top[0] + reb2_top[2]) / 2, reb2_top[1] + 0.5)
 
 # Ground the leg-B emitter resistors at the bus
 for b in (reb_bottom, reb2_bottom):
