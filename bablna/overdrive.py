@@ -10,7 +10,7 @@ from bablna import function, rawfile
 
 TONES = {"3g": 3e9, "6g": 6e9, "10g": 10e9}
 SMALL_DBM = -40
-LEVELS_DBM = (-34, -32, -30, -28, -26, -24, -22, -20)
+LEVELS_DBM = (-30, -27, -24, -21, -18)
 RATED_DBM = -24
 WINDOW_S = 2e-9
 SOURCE_OHM = 50.0

@@ -24,15 +24,17 @@ save none
 save v(rf_out) v(vcc) v(xlna.xcore.c1) v(xlna.c2) v(xlna.xcore.e2a) v(xlna.xcore.e2b)
 + v(xlna.xcore.e3) v(xlna.xcore.na) v(xlna.xcore.nb) v(xlna.xcore.neb) v(xlna.xcore.neb2)
 
-* -40 dBm for the small-signal gain, then 2 dB steps through the 1 dB compression
-* point to 4 dB above the rated maximum input, -24 dBm. 40 ns lets the bias feeds
-* settle under the signal before the last 2 ns are read.
+* -40 dBm for the small-signal gain, then 3 dB steps through the 1 dB compression
+* point to 6 dB above the rated maximum input, -24 dBm, each read over the last
+* 2 ns of 20. The extracted core runs about ten times slower than the schematic,
+* so these are coarser than 2 dB steps over 40 ns, which place each compression
+* point 0.3 to 0.6 dB higher.
 foreach tone 3g 6g 10g
-  foreach level -40 -34 -32 -30 -28 -26 -24 -22 -20
+  foreach level -40 -30 -27 -24 -21 -18
     alterparam ftone = $tone
     alterparam pin = $level
     reset
-    tran 1p 40n 0 1p
+    tran 2p 20n 0 2p
     let vce_q1 = v(xlna.xcore.c1)
     let vce_q2a = v(xlna.c2) - v(xlna.xcore.e2a)
     let vce_q2b = v(xlna.c2) - v(xlna.xcore.e2b)

@@ -61,9 +61,10 @@ With Q2 at 4.4 mA in 12 emitters and RE2 of 3.5 ohm, the two-tone testbench
 gave IIP3 of -21.1 dBm at fast_cold, 0.9 dB from the limit. The IM3 at Q2's
 collector, referred to the input, was -20.6 dBm, against -11.6 dBm at Q1's
 collector, and fast_cold carries 5 dB more gain than slow_hot, which costs IIP3
-one for one. Q2 now runs at 6.5 mA in 16 emitters with RE2 of 6.5 ohm, so
-gm2 (RE2 + re2) is near 2 instead of 1. IIP3 at fast_cold is -19.8 dBm and the
-power at tt 14.3 mW.
+one for one. Q2 now runs at 6.0 mA in 16 emitters with RE2 of 6.5 ohm, so
+gm2 (RE2 + re2) is near 2 instead of 1. A first try at 6.5 mA left only
+0.03 mW of the 15 mW at tt once the mirror held its target, and 6.0 mA gives
+up 0.1 dB of IIP3 for 0.7 mW of margin.
 
 Lowering Q2's collector starved the follower
 --------------------------------------------
@@ -74,5 +75,41 @@ base was wired to it, so its current followed. With a 60 ohm feed the follower
 fell from 3.0 to 2.0 mA at tt, S21 at slow_hot dropped to 12.6 dB and IIP3 did
 not improve. The follower is now AC-coupled through 1.95 pF and biased from
 vcc through 1.5 kohm. Vcc less Vbe3 is nearly the same at tt, fast_cold and
-slow_hot, so the follower runs at 2.5 to 3.7 mA over the sign-off corners
-while Q2's collector feed is 95 ohm.
+slow_hot, so the follower runs at 2.1 to 3.7 mA over the sign-off corners
+whatever Q2's collector feed is.
+
+Q2's collector window
+---------------------
+
+Q2's current is PTAT and its feed resistor drops more at slow corners, so the
+collector moves about twice as far as the supply does. A 95 ohm feed at
+6.5 mA kept Q2's Vce under 1.5 V at fast_cold with a -24 dBm tone, but left
+it at 0.42 V at slow_hot and 0.16 V at the signal's trough with fast devices,
+slow passives, 85 C and 1.3 V, below the 0.4 V where the kit's HBT card stops
+being fitted. With 6.0 mA and 75 ohm plus the 12 ohm beside L3, Q2's Vce with
+the -40 dBm tones stays at 0.48 V or more at the sign-off corners, and the
+highest Vce up to -24 dBm is 1.47 V at fast_cold. The row vce_min now holds
+the lower edge.
+
+The first-stage mirror does not match
+-------------------------------------
+
+The kit gives every npn13G2 instance its own 10 % area draw, whatever its
+emitter count. Q1 is two instances with a grounded emitter and its reference
+is one emitter at Q1's density, which iref's 200 uA can afford only once or
+twice. Over 20 samples Q1's current was 0.8 to 34 % from 4.5 times iref. Two
+leg-B unit cells and wider, longer bias resistors brought the nominal error
+under 5 % at every corner and Q2's 20-sample error under 10 %. Q1's stays
+near 20 %, and the row bias_stage1_mismatch stands open (see the design
+review).
+
+Testbenches lost their probes on the extracted core
+---------------------------------------------------
+
+The extracted core is one flat subcircuit. Inner nets are renamed (xfo.e3
+becomes xfo_e3) and Q1's two parallel halves lose their names, so the
+startup, function and overdrive testbenches found no vectors. The nets that
+the testbenches read (e2a, e2b, e3, na, nb, neb, neb2) are now nets of the
+core itself, labelled in the layout, and the startup testbench takes Q2's
+current from L3, Q1's from RL1's drop through a replica rppd, and the settling
+of every other device from the drop on its own resistor.

@@ -110,7 +110,7 @@ def test_missing_and_truncated_raw(spice, tmp_path):
     assert absent.returncode != 0 and "p1db_min_dbm" not in absent.stdout
 
     folder = spice("overdrive_attenuator.sp")
-    raw = folder / "overdrive_10g_-22.raw"
+    raw = folder / "overdrive_10g_-21.raw"
     raw.write_bytes(raw.read_bytes()[: raw.stat().st_size // 2])
     truncated = post(folder)
     assert truncated.returncode != 0 and "vce_max_v" not in truncated.stdout

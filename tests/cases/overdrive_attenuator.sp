@@ -15,7 +15,7 @@ vlow low 0 dc {vlow} sin({vlow} 0.1 1g)
 vhigh high 0 dc {phigh} sin({phigh} 0.2 1g)
 .control
 foreach tone 3g 6g 10g
-  foreach level -40 -34 -32 -30 -28 -26 -24 -22 -20
+  foreach level -40 -30 -27 -24 -21 -18
     alterparam ftone = $tone
     alterparam pin = $level
     reset
