@@ -10,8 +10,8 @@ from bablna import function, rawfile
 
 TONES = {"3g": 3e9, "6g": 6e9, "10g": 10e9}
 SMALL_DBM = -40
-LEVELS_DBM = (-30, -27, -24, -21, -18)
-RATED_DBM = -24
+LEVELS_DBM = (-30.5, -27.5, -24.5, -21.5, -18.5)
+RATED_DBM = -24.5
 WINDOW_S = 2e-9
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0

@@ -25,12 +25,12 @@ save v(rf_out) v(vcc) v(xlna.xcore.c1) v(xlna.c2) v(xlna.xcore.e2a) v(xlna.xcore
 + v(xlna.xcore.e3) v(xlna.xcore.na) v(xlna.xcore.nb) v(xlna.xcore.neb) v(xlna.xcore.neb2)
 
 * -40 dBm for the small-signal gain, then 3 dB steps through the 1 dB compression
-* point to 6 dB above the rated maximum input, -24 dBm, each read over the last
+* point to 6 dB above the rated maximum input, -24.5 dBm, each read over the last
 * 2 ns of 20. The extracted core runs about ten times slower than the schematic,
 * so these are coarser than 2 dB steps over 40 ns, which place each compression
 * point 0.3 to 0.6 dB higher.
 foreach tone 3g 6g 10g
-  foreach level -40 -30 -27 -24 -21 -18
+  foreach level -40 -30.5 -27.5 -24.5 -21.5 -18.5
     alterparam ftone = $tone
     alterparam pin = $level
     reset

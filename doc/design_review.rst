@@ -8,7 +8,10 @@ equations, and ran no simulation. A second review of the plan and the
 requirements, also without simulation, followed as the first cut was built.
 Its cases were each run in the shortest simulation that shows them. The first
 review's fixes are in the first cut, and the rows and tests named beside them
-are run by the sign-off configuration and by pytest. No requirement was eased.
+are run by the sign-off configuration and by pytest. A third review read the
+first cut and ran its testbenches, and the changes that it led to were
+reviewed again by a reviewer who had no part in them. No requirement was
+eased.
 
 First review
 ------------
@@ -155,3 +158,181 @@ Second review
        around the extracted core in every testbench. The layout is not
        drawn yet, so the rule stands with the layout on the pending list.
      - layout and extraction (not built yet)
+
+Review of the first cut
+-----------------------
+
+These cases came from reading the first cut's netlists and running its
+testbenches. The figures after each fix come from ``signoff run
+signoff/bablna.toml`` of 2026-12-23 on the extracted core (run 3 in the
+datasheet), unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Stage 2 sets IIP3. Two tones at 5.35 and 5.45 GHz, -30 dBm each,
+       give -19.1 dBm at tt and -21.1 dBm at fast_cold, where the gain is
+       5 dB above slow_hot. Referred to the input, Q2's collector gives
+       -20.6 dBm and Q1's -11.6 dBm.
+     - serious
+     - Q2 runs at 6.0 mA in 16 emitters with RE2 of 6.5 ohm, so
+       gm2 (RE2 + re2) is near 2. A 12 ohm rppd in series with L3 lifts the
+       3 GHz gain and flattens the band. IIP3 is -19.65 dBm at fast_cold
+       (2.35 dB margin) and -40 dBm tones give a 0.9 to 1.2 dB higher
+       figure. Trials on the schematic: 6.0 mA and 5.7 ohm gave -20.2 dBm,
+       6.5 mA and 6.5 ohm -19.8 dBm, 20 emitters no better.
+     - iip3_transistors at every corner
+   * - F2
+     - The bias mirror does not match. Over 20 samples at tt Q1's current
+       is 0.8 to 34 % from 4.5 times iref and Q2's up to 12.6 % from its
+       target, and S21 at slow_hot falls to 13.72 dB.
+     - serious
+     - Partly fixed. Leg B has two unit cells with their own emitter
+       resistors, the bias resistors are 2 to 4 um wide, and the split and
+       the beta make-up were retuned. The nominal rows hold within 4.7 %
+       at every corner and Q2's 20-sample row within 9.9 %. Q1's 20-sample
+       row stays open at 30 % (tt, sample 17): the kit draws each
+       npn13G2 instance's area with 10 % sigma whatever its emitter count,
+       Q1 has no emitter resistor, and iref affords one or two references
+       at Q1's density. Three attempts are listed in ``signoff/pending``.
+       S21 over 20 samples is 13.96 dB or more at every corner.
+     - bias_stage1, bias_stage2 and their 20-sample rows at tt and
+       slow_hot, s21_mismatch and s11_mismatch at every corner
+   * - F3
+     - Q2's collector sits near 1.47 V at fast_cold, so any swing takes its
+       Vce past 1.5 V: 2.22 V with -25 dBm tones.
+     - serious
+     - Q2's feed is 75 ohm plus the 12 ohm beside L3, and the follower is
+       AC-coupled and biased from vcc, so its current no longer follows Q2's
+       collector. The rated maximum input is -24 dBm, a single tone. Up to
+       it no Vce exceeds 1.5 V at any corner, and the band's 1 dB
+       compression point lies at or below it. At 10 GHz alone the 1 dB
+       point lies above the rated input, and Vce passes 1.5 V before it at
+       fast_cold (stretch row).
+     - overdrive_vce, input_p1db, vce_min, overdrive_vce_each_tone
+       (stretch)
+   * - F4
+     - The crossing runner rebuilt the corner header, read the locked
+       limits and judged rows itself.
+     - moderate
+     - The runner and its tests are gone. ``make crossings`` runs every
+       testbench through ``signoff sim`` at all thirteen crossings of
+       transistor corner, passive corner, supply and temperature outside
+       the sign-off corners, and gathers signoff's own values and verdicts
+       into ``doc/crossings.csv``.
+     - make crossings
+   * - S3
+     - (second review, wiring) The extraction gives no wire resistance.
+     - serious
+     - The emitter and ground returns and the collector feeds are drawn
+       wide, and the layout script prints each path's resistance from the
+       drawn shapes with the kit's typical sheet and cut resistance. All
+       are 0.044 to 0.180 ohm, under the 0.2 ohm allowed, so none is added
+       around the core.
+     - make layout (printed), lna_core.toml
+
+Review of the changes
+---------------------
+
+The stage-2, collector-feed and follower changes and the overdrive testbench
+were reviewed by reading and hand calculation, with single runs to confirm
+each case, by a reviewer who had no part in them. The mirror was under
+redesign at the time, so cases marked (bias) were worked at the mirror's
+target currents by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - (bias) The mirror as first committed missed its rows: Ic1 13.6 to
+       23.2 % high, Ic2 15.2 % low at slow_hot.
+     - high
+     - The redesigned mirror (F2) holds both within 4.7 %.
+     - bias_stage1, bias_stage2
+   * - C2
+     - (bias) Q2's collector at slow_hot is 0.60 V with a 95 ohm feed, and
+       at the 6.5 mA target Q2's Vce falls to 0.42 V, below the 0.4 to
+       2.0 V range that the HBT card is fitted over once signal is added.
+     - high
+     - Q2 runs at 6.0 mA and the feed is 75 ohm. Q2's lowest Vce with the
+       -40 dBm tones is 0.48 V at slow_hot, held by a new row.
+     - vce_min at every corner
+   * - C3
+     - (bias) Fast devices, slow passives, 85 C and 1.3 V: Q2's Vce 0.46 V
+       DC and 0.38 V at the trough of the -40 dBm tones.
+     - high
+     - As C2. ``make crossings`` now runs this crossing (and the five
+       others that were missing), and vce_min is judged there.
+     - vce_min in make crossings
+   * - C4
+     - (bias) At the targets the supply takes 14.86 mW at tt, 0.14 mW from
+       the limit.
+     - medium
+     - Ic2 is 6.0 mA, 30 times iref. The supply takes 14.31 mW at tt.
+     - power
+   * - C5
+     - The follower runs at 2.1 mA at slow_cold and clips the output's
+       negative peaks at about 83 mV, -27 to -29 dBm in.
+     - medium
+     - Kept. Raising it costs about 1.9 mW at tt, which the budget does
+       not have. The datasheet gives each corner's compression points.
+     - input_p1db
+   * - C6
+     - The two-tone row is measured at -30 dBm per tone, where the gain is
+       already 0.7 to 1.7 dB down, so its IIP3 is an extrapolation.
+     - medium
+     - The row keeps the -30 dBm level, and the same testbench also runs
+       -40 dBm tones with reltol 1e-5 (iip3_low_dbm). The -40 dBm figures
+       read higher, so the row is the conservative one.
+     - iip3_transistors
+   * - C7
+     - The first compression row only showed that -24 dBm compressed one
+       tone by 1 dB, and a worse design passed it more easily.
+     - medium
+     - Replaced by a level sweep that places each tone's 1 dB compression
+       point, a row holding the band's lowest between -30 and -24 dBm, and
+       a stretch row on Vce up to each tone's own point.
+     - input_p1db, overdrive_vce_each_tone
+   * - C8
+     - Highest single-tone Vce is 1.455 V (Q2, 10 GHz, fast_cold), reached
+       at the tone's onset.
+     - none found
+     - The row includes the onset.
+     - overdrive_vce
+   * - C9
+     - Two tones with the same total power peak 3 dB higher than one: Vce
+       about 1.48 to 1.52 V (hand).
+     - low
+     - The rated input is a single tone, and the datasheet says so.
+     - datasheet
+   * - C10
+     - The transistor two-tone is 100 MHz apart, the plan's 10 MHz.
+     - low
+     - The 5.40 and 5.41 GHz run comes with the model.
+     - pending (model)
+   * - C11
+     - S21 is 15.2 dB at 0.1 GHz at tt, 1.2 dB more than before.
+     - low
+     - No requirement covers it. The datasheet notes the gain below band.
+     - sparams (not judged below 3 GHz)
+   * - C12 to C18
+     - Stability with the new coupling capacitor, supply ripple into the
+       follower's base, start-up of the follower's bias, Q3 at Vcb near
+       0 V, rppd current density, noise figure, run time.
+     - none found
+     - K is 4.3 or more and mu 1.022 or more; the new time constants are
+       under 4 ns; every new rppd stays under 65 % of its current rating.
+     - rollett_k, stability_mu, startup, noise_figure

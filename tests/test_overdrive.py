@@ -72,21 +72,21 @@ def test_attenuator_run(spice):
     assert result.returncode == 0
     values = figures(result)
     for tone in ("3g", "6g", "10g"):
-        assert values[f"p1db_{tone}_dbm"] == pytest.approx(-26.0, abs=0.05)
-    assert values["p1db_min_dbm"] == pytest.approx(-26.0, abs=0.05)
-    assert values["vce_p1db_v"] == pytest.approx(1.34, abs=2e-3)
-    assert values["vce_max_v"] == pytest.approx(1.36, abs=2e-3)
+        assert values[f"p1db_{tone}_dbm"] == pytest.approx(-26.5, abs=0.05)
+    assert values["p1db_min_dbm"] == pytest.approx(-26.5, abs=0.05)
+    assert values["vce_p1db_v"] == pytest.approx(1.335, abs=2e-3)
+    assert values["vce_max_v"] == pytest.approx(1.355, abs=2e-3)
     assert "small-signal gain -6.02 dB" in result.stdout
 
 
 def test_attenuator_run_lowest_tone_either_way(spice):
     # 10 GHz compresses first, then 3 and 6 GHz do
     early = figures(post(spice("overdrive_attenuator.sp", slope10="0.5")))
-    assert early["p1db_10g_dbm"] == pytest.approx(-28.0, abs=0.05)
-    assert early["p1db_min_dbm"] == pytest.approx(-28.0, abs=0.05)
+    assert early["p1db_10g_dbm"] == pytest.approx(-28.5, abs=0.05)
+    assert early["p1db_min_dbm"] == pytest.approx(-28.5, abs=0.05)
     late = figures(post(spice("overdrive_attenuator.sp", slope="0.5", slope10="0.25")))
-    assert late["p1db_3g_dbm"] == pytest.approx(-28.0, abs=0.05)
-    assert late["p1db_min_dbm"] == pytest.approx(-28.0, abs=0.05)
+    assert late["p1db_3g_dbm"] == pytest.approx(-28.5, abs=0.05)
+    assert late["p1db_min_dbm"] == pytest.approx(-28.5, abs=0.05)
 
 
 def test_attenuator_run_swapped_probes(spice):
@@ -105,12 +105,12 @@ def test_missing_and_truncated_raw(spice, tmp_path):
     assert missing.returncode != 0 and "vce_max_v" not in missing.stdout
 
     folder = spice("overdrive_attenuator.sp")
-    (folder / "overdrive_6g_-24.raw").unlink()
+    (folder / "overdrive_6g_-24.5.raw").unlink()
     absent = post(folder)
     assert absent.returncode != 0 and "p1db_min_dbm" not in absent.stdout
 
     folder = spice("overdrive_attenuator.sp")
-    raw = folder / "overdrive_10g_-21.raw"
+    raw = folder / "overdrive_10g_-21.5.raw"
     raw.write_bytes(raw.read_bytes()[: raw.stat().st_size // 2])
     truncated = post(folder)
     assert truncated.returncode != 0 and "vce_max_v" not in truncated.stdout
