@@ -41,7 +41,7 @@ def sparameter_plot():
         axis.set_xlim(0, 20)
         axis.grid(alpha=0.3)
     upper.legend(loc="lower center", ncol=4, fontsize=8)
-    upper.set_title("bablna S-parameters, schematic, sign-off corners")
+    upper.set_title("bablna S-parameters, extracted core, sign-off corners")
     figure.tight_layout()
     return figure
 
@@ -57,7 +57,7 @@ def noise_plot():
     axis.set_ylim(0, 6)
     axis.grid(alpha=0.3)
     axis.legend(loc="lower right", ncol=4, fontsize=8)
-    axis.set_title("bablna noise figure, schematic, sign-off corners")
+    axis.set_title("bablna noise figure, extracted core, sign-off corners")
     figure.tight_layout()
     return figure
 
