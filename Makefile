@@ -46,16 +46,16 @@ sizing: setup
 test: setup
 	$(PYTHON) -m pytest -v tests
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-signoff: setup
-	signoff run $(CONFIG)
+signoff: setup layout
+	signoff run signoff/lna_core.toml; core=$$?; signoff run $(CONFIG); amplifier=$$?; exit $$((core > amplifier ? core : amplifier))
 
 plots: setup
 	$(PYTHON) -m bablna.plots
 
-crossings: setup
+crossings: setup layout
 	$(MAKE) --no-print-directory -j $(JOBS) -O crossing-runs RUNS="$(CROSSING_RUNS)"
 	$(PYTHON) -m bablna.gather table doc/crossings.csv $(CROSSING_RUNS)
 

@@ -4,17 +4,22 @@ bablna datasheet
 bablna is a 3 to 10 GHz low-noise amplifier for an ultra-wideband receiver on
 IHP SG13G2. It gives at least 13 dB of S21 into a 50 ohm mixer input from a
 1.3 to 1.5 V supply, with an input match that comes from an LC ladder and the
-Miller input of its first common-emitter stage. This edition describes the
-first cut. Every figure in it is simulated on the schematic with estimated
-wire loads, because the core is not drawn yet, and no figure comes from the
-model, which is not built yet.
+Miller input of its first common-emitter stage. The core (both gain stages,
+the follower and the bias mirror) is drawn, passes the kit's DRC and LVS, and
+every figure below is simulated with the extracted core. The coils, the pad
+capacitor and the decoupling stay in the top-level netlist with estimated
+wire loads. No figure comes from the model, which is not built yet.
 
 Source of the figures
 ---------------------
 
-The figures come from ``signoff run signoff/bablna.toml`` of 2026-12-23
-(``build/signoff/bablna/spec/values.csv`` of that run) and the curves from
-``make plots`` on the same run. The corners are:
+The figures come from ``signoff run signoff/bablna.toml`` of 2026-12-23 on
+the extracted core (``build/signoff/bablna/spec/values.csv`` of that run),
+except the overdrive figures, which come from ``signoff sim
+signoff/bablna.toml overdrive`` of the same day after the rated input moved
+to -24.5 dBm, also on the extracted core. The area comes from ``signoff run
+signoff/lna_core.toml`` of that day, and the curves from ``make plots`` on
+the first run. The corners are:
 
 .. list-table::
    :header-rows: 1
@@ -56,117 +61,260 @@ Electrical characteristics
      - slow_cold
      - slow_hot
      - fast_cold
-     - Source
    * - S11, worst from 3 to 10 GHz (dB)
      - at most -7
-     - -13.7
-     - -13.6
-     - -14.3
-     - -13.2
-     - schematic
+     - -11.4
+     - -11.3
+     - -11.3
+     - -11.4
    * - S21, worst from 3 to 10 GHz (dB)
      - at least 13
-     - 17.1
+     - 17.6
+     - 16.2
      - 15.4
-     - 14.5
-     - 19.6
-     - schematic
+     - 19.3
    * - Noise figure, worst from 3 to 10 GHz (dB)
      - at most 5.5
-     - 3.49
-     - 3.30
-     - 4.35
+     - 3.65
+     - 3.47
+     - 4.62
      - 2.86
-     - schematic
    * - Noise figure at 6 GHz (dB)
      - at most 4 (stretch)
-     - 2.86
-     - 2.60
-     - 3.50
-     - 2.18
-     - schematic
+     - 2.93
+     - 2.66
+     - 3.62
+     - 2.26
    * - Rollett K, least from 0.1 to 30 GHz
      - above 1
-     - 3.09
-     - 3.59
-     - 4.08
-     - 2.30
-     - schematic
+     - 8.97
+     - 12.1
+     - 13.0
+     - 4.32
    * - Edwards-Sinsky mu, least from 0.1 to 30 GHz
      - above 1
-     - 1.037
-     - 1.056
-     - 1.071
-     - 1.018
-     - schematic
+     - 1.040
+     - 1.055
+     - 1.067
+     - 1.022
    * - Tone gain at 3, 6 and 10 GHz, -40 dBm per tone (dB)
      - at least 13
-     - 17.3
+     - 17.8
+     - 16.4
      - 15.6
-     - 14.7
-     - 19.5
-     - schematic
-   * - Highest collector-emitter voltage with the tones (V)
+     - 19.4
+   * - Highest collector-emitter voltage with those tones (V)
      - at most 1.5
-     - 1.281
-     - 1.204
-     - 1.107
-     - 1.473
-     - schematic
-   * - Collector currents 200 ns after a 1 us ramp, worst distance from final (%)
+     - 1.197
+     - 1.134
+     - 1.017
+     - 1.370
+   * - Lowest collector-emitter voltage with those tones (V)
+     - at least 0.4
+     - 0.723
+     - 0.714
+     - 0.480
+     - 0.776
+   * - IIP3, 5.35 and 5.45 GHz at -30 dBm per tone (dBm)
+     - at least -22
+     - -16.3
+     - -17.7
+     - -14.1
+     - -19.6
+   * - IIP3 from -40 dBm tones, for comparison (dBm)
+     -
+     - -15.4
+     - -16.7
+     - -13.6
+     - -18.4
+   * - Currents 200 ns after a 1 us ramp, worst distance from final (%)
      - at most 2
-     - 0.001
-     - 0.001
-     - 0.002
      - 0.0001
-     - schematic
+     - 0.00002
+     - 0.0002
+     - 0.00002
    * - The same behind a 22 pF source DC block (%)
      - at most 2
-     - 0.06
-     - 0.09
-     - 0.07
-     - 0.04
-     - schematic
+     - 0.022
+     - 0.030
+     - 0.022
+     - 0.014
    * - Q1 current against 4.5 iref (%)
      - at most 10
-     - 0.6
-     - 2.7
-     - 5.1
-     - 1.9
-     - schematic
-   * - Q2 current against 22 iref (%)
+     - 0.3
+     - 1.7
+     - 3.3
+     - 4.7
+   * - Q2 current against 30 iref (%)
      - at most 10
-     - 0.2
-     - 1.1
-     - 4.0
-     - 0.5
-     - schematic
+     - 1.6
+     - 4.7
+     - 1.0
+     - 4.7
    * - Supply power at 1.4 V, iref included (mW)
      - at most 15
-     - 11.8
+     - 14.3
      -
      -
      -
-     - schematic
-   * - IIP3 at 5.4 GHz (dBm)
+   * - IIP3 of the model at 5.4 GHz (dBm)
      - at least -22
      - not built
      - not built
      - not built
      - not built
-     - model
-   * - Area
-     -
-     - not drawn
-     -
-     -
-     -
-     - layout
 
-Over 20 mismatch samples at tt, S21 stays between 15.9 and 18.7 dB and S11
-between -14.6 and -11.6 dB. The kit gives every npn13G2 instance an
-independent emitter-area spread of 10 % (one sigma), so the mirror ratios
-spread by about 10 % as well, and the gain margin at tt covers it.
+The -30 dBm two-tone run is already compressed by up to 1.7 dB, so its IIP3
+reads lower than the one from -40 dBm tones. The row holds the lower one.
+
+Large signals
+-------------
+
+The rated maximum input is -24.5 dBm, one tone anywhere in the band. Up to it
+no collector-emitter voltage exceeds 1.5 V at any corner, and the amplifier's
+1 dB compression point (the lowest of 3, 6 and 10 GHz) lies at or below it at
+every corner. Two or more tones with the same total power peak higher than one
+tone, so rate them by the single tone with the same peak. The overdrive
+testbench steps each tone in 3 dB steps and places each compression point
+between them, which reads 0.3 to 0.6 dB lower than 2 dB steps over a longer
+settling time (schematic, fast_cold and slow_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - Input 1 dB compression at 3 GHz (dBm)
+     -
+     - P3_TT
+     - P3_SC
+     - P3_SH
+     - P3_FC
+   * - Input 1 dB compression at 6 GHz (dBm)
+     -
+     - P6_TT
+     - P6_SC
+     - P6_SH
+     - P6_FC
+   * - Input 1 dB compression at 10 GHz (dBm)
+     -
+     - P10_TT
+     - P10_SC
+     - P10_SH
+     - P10_FC
+   * - Input 1 dB compression, lowest of the three (dBm)
+     - -30 to -24.5
+     - PM_TT
+     - PM_SC
+     - PM_SH
+     - PM_FC
+   * - Highest Vce up to -24.5 dBm, any tone (V)
+     - at most 1.5
+     - VR_TT
+     - VR_SC
+     - VR_SH
+     - VR_FC
+   * - Highest Vce up to each tone's own 1 dB point (V)
+     - at most 1.5 (stretch)
+     - VP_TT
+     - VP_SC
+     - VP_SH
+     - VP_FC
+
+At fast_cold the 10 GHz compression point lies above the rated input, and
+Q2's Vce passes 1.5 V before the gain there is 1 dB down. That stretch row is
+open, and the rated input is set by it: the margin to the Vce limit at
+-24.5 dBm is VR_MARGIN mV at fast_cold.
+
+Mismatch
+--------
+
+The kit gives every npn13G2 instance an independent emitter-area spread of
+10 % (one sigma), whatever its emitter count. Over 20 samples at every
+corner, the worst sample is the same one (sample 17), in which Q1's two
+halves carry 19 % and 39 % less current than their own nominal and Q1's total
+is 29 % low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - S21, worst sample (dB)
+     - at least 13
+     - 15.8
+     - 14.7
+     - 13.96
+     - 17.3
+   * - S11, worst sample (dB)
+     - at most -7
+     - -7.17
+     - -7.17
+     - -7.31
+     - -7.05
+   * - Q1 current against 4.5 iref, worst sample (%)
+     - at most 10
+     - 30.1
+     -
+     - 25.8
+     -
+   * - Q2 current against 30 iref, worst sample (%)
+     - at most 10
+     - 9.9
+     -
+     - 5.7
+     -
+
+S21 keeps 0.96 dB above its limit at the worst sample, short of the 1 dB that
+the design aims for, and S11 keeps only 0.05 dB at fast_cold in the same
+sample. A separate 100-sample run at slow_hot, on the extracted core before
+the probed nets were brought to the core's level, put one sample under 14 dB
+(13.94 dB) and the rest at 14.51 dB or more. Q1's
+current over the samples misses its own 10 % row, which stands open on the
+pending list: its reference is one emitter at Q1's density, and iref's 200 uA
+does not afford enough references to average the draws.
+
+Layout
+------
+
+.. image:: img/lna_core_layout.png
+
+The core measures 408.4 by 92.2 um, 37,648 um2 (``lna_core.area_um2``). It
+holds Q1's halves on both sides of their reference with CF beside them, CC2,
+stage 2 with the two leg-B cells between Q2's halves, the leg-B resistor
+chain above it, and the follower with its output capacitors on the right.
+Ground runs along the bottom edge on every metal from Metal2 up and vcc along
+the top on the top metals. The extraction carries capacitance only, so the
+layout script prints the resistance of every path that carries stage current,
+from the drawn shapes with the kit's typical sheet and cut resistance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Resistance (ohm)
+   * - Q1 emitters to gnd
+     - 0.142 and 0.125
+   * - Q2 collectors to c2
+     - 0.180 each
+   * - Q2 emitters to RE2, RE2 to gnd
+     - 0.044 and 0.043 each
+   * - Q3 collector from vcc
+     - 0.144
+   * - Q3 emitter to R_pd, R_pd to gnd
+     - 0.056 and 0.141
+   * - RL1 to vcc
+     - 0.157 and 0.143
+
+Each is under 0.2 ohm, so none is added around the extracted core.
 
 Curves
 ------
@@ -180,8 +328,8 @@ S21 and S11 at the four corners, with the limits dotted and the band shaded.
 Noise figure at the four corners, from ``.noise`` with the source resistor at
 290 K.
 
-Note that the amplifier keeps gain below the band. S21 is 13 to 15 dB at 100
-to 200 MHz, where C_dec no longer grounds L1, and falls to a notch near
+Note that the amplifier keeps gain below the band. S21 is 14 to 16 dB at 100
+to 300 MHz, where C_dec no longer grounds L1, and falls to a notch near
 1 GHz, where L1 resonates with C_dec. A band filter ahead of the LNA must
 provide any rejection that your receiver needs there.
 
@@ -195,14 +343,14 @@ Operating point at tt
      - Current
      - Note
    * - Q1 (two 9-emitter npn13G2)
-     - 0.89 mA
+     - 0.90 mA
      - 4.5 times iref, RL1 250 ohm
-   * - Q2 (two 6-emitter npn13G2)
-     - 4.39 mA
-     - 22 times iref, RE2 3.5 ohm
+   * - Q2 (two 8-emitter npn13G2)
+     - 6.10 mA
+     - 30 times iref, RE2 6.5 ohm, collector fed through 75 + 12 ohm
    * - Q3 (10-emitter npn13G2)
-     - 3.02 mA
-     - set by R_pd, 117 ohm
+     - 3.08 mA
+     - base fed from vcc through 1.5 kohm, R_pd 183 ohm
    * - bias legs
      - 0.20 mA
      - all of iref
@@ -211,41 +359,39 @@ Crossings of the operating ranges
 ---------------------------------
 
 ``make crossings`` runs every testbench through ``signoff sim``, on the
-schematic, at seven crossings outside the four sign-off corners. Slow and cold
-at 1.5 V and fast and hot at 1.3 and 1.5 V move a sign-off corner with
-``--at``. Slow transistors with fast passives at 1.3 V, and fast transistors
-with slow passives at 1.5 V, each hot and cold, are the corners of
-``crossings/passives.toml``. ``doc/crossings.csv`` holds each row's value and
-signoff's verdict at each crossing.
+extracted core, at the thirteen crossings of transistor corner, passive
+corner, supply and temperature that lie outside the four sign-off corners.
+Those that keep passives and transistors together move a sign-off corner with
+``--at``, and the others are the corners of ``crossings/passives.toml``,
+moved to the other supply with ``--at`` where needed. ``doc/crossings.csv``
+holds each row's value and signoff's verdict at each crossing.
 
-In the last run every row was met except the supply power, at 16.3 mW with
-fast devices at 85 C and 1.5 V and at 15.1 mW with fast devices and slow
-passives at 85 C and 1.5 V. The 15 mW limit is specified at 1.4 V and the
-typical corner only, but ``--corner`` makes signoff judge every row at the
-crossing. The closest of the other rows are the bias rows, with Q2's current
-9.8 % from 22 times iref (limit 10 %) when the devices are slow and the
-passives fast at 85 C, and mu at 1.024 (fast and hot at 1.5 V).
+CROSSINGS_TEXT
 
 Application notes
 -----------------
 
 - Drive iref with a current of 200 uA at 27 C that is proportional to
   absolute temperature. The PTAT current holds gm1, and with RE2 in rppd also
-  gm2 RE2, constant with temperature.
+  gm2 RE2, constant with temperature. The iref pin sits at 0.93 V at
+  tt and 0.98 V at slow_hot, so the source needs that much compliance at
+  1.3 V.
 - The source's DC block must be 22 pF or less. L1 is a DC short, so the block
   charges through R_f1 from the ramping iref, and with 47 pF the currents are
   still 14 % away from their final values 200 ns after the ramp at slow_cold.
-- The output is DC-free through C_out (9.8 pF). The follower's output
-  resistance is about 12 ohm, so S22 into 50 ohm lies between -6 dB
-  (slow_hot) and -2 dB (fast_cold) across the band. The mixer input sees a
-  low-impedance driver rather than a 50 ohm match.
+- Keep the input at or below -24.5 dBm (one tone, or the single tone with the
+  same peak). Above it Q2's Vce can pass 1.5 V at the fast corner.
+- The output is DC-free through C_out (9.8 pF). The follower drives it with a
+  low resistance, so S22 into 50 ohm lies between -6.0 dB (slow_hot) and
+  -2.6 dB (fast_cold) across the band. The mixer input sees a low-impedance
+  driver rather than a 50 ohm match.
 - Keep 0.5 nH or less of supply inductance. The on-chip decoupling includes a
-  damped branch (29 pF behind 3 ohm) that holds K above 2 with that feed.
+  damped branch (29 pF behind 3 ohm) that holds K above 4 with that feed.
 
 What is not built yet
 ---------------------
 
-The Verilog-A model, the IIP3 figure and the model's agreement with the
-transistors, the layout with its DRC, LVS and extraction, the area, and band
-selection are not built yet. They stand in ``signoff/pending`` with their
-reasons.
+The Verilog-A model, its IIP3 figure and its agreement with the transistors,
+the model's planted fault, and band selection are not built yet. Q1's current
+over mismatch samples misses its own 10 % row. All of these stand in
+``signoff/pending`` with their reasons.

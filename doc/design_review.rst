@@ -185,7 +185,7 @@ datasheet), unless they name another run.
      - Q2 runs at 6.0 mA in 16 emitters with RE2 of 6.5 ohm, so
        gm2 (RE2 + re2) is near 2. A 12 ohm rppd in series with L3 lifts the
        3 GHz gain and flattens the band. IIP3 is -19.65 dBm at fast_cold
-       (2.35 dB margin) and -40 dBm tones give a 0.9 to 1.2 dB higher
+       (2.35 dB margin), and -40 dBm tones give a 0.4 to 1.2 dB higher
        figure. Trials on the schematic: 6.0 mA and 5.7 ohm gave -20.2 dBm,
        6.5 mA and 6.5 ohm -19.8 dBm, 20 emitters no better.
      - iip3_transistors at every corner
@@ -211,11 +211,12 @@ datasheet), unless they name another run.
      - serious
      - Q2's feed is 75 ohm plus the 12 ohm beside L3, and the follower is
        AC-coupled and biased from vcc, so its current no longer follows Q2's
-       collector. The rated maximum input is -24 dBm, a single tone. Up to
+       collector. The rated maximum input is -24.5 dBm, a single tone. Up to
        it no Vce exceeds 1.5 V at any corner, and the band's 1 dB
        compression point lies at or below it. At 10 GHz alone the 1 dB
        point lies above the rated input, and Vce passes 1.5 V before it at
-       fast_cold (stretch row).
+       fast_cold (stretch row). At -24 dBm the extracted core left 0.2 mV
+       of Vce margin at fast_cold, so the rating is -24.5 dBm.
      - overdrive_vce, input_p1db, vce_min, overdrive_vce_each_tone
        (stretch)
    * - F4
@@ -303,8 +304,8 @@ target currents by hand.
        tone by 1 dB, and a worse design passed it more easily.
      - medium
      - Replaced by a level sweep that places each tone's 1 dB compression
-       point, a row holding the band's lowest between -30 and -24 dBm, and
-       a stretch row on Vce up to each tone's own point.
+       point, a row holding the band's lowest between -30 dBm and the rated
+       input, and a stretch row on Vce up to each tone's own point.
      - input_p1db, overdrive_vce_each_tone
    * - C8
      - Highest single-tone Vce is 1.455 V (Q2, 10 GHz, fast_cold), reached
