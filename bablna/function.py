@@ -61,24 +61,25 @@ def is_vce(name):
     return name.startswith("vce_")
 
 
-def highest_vce(vectors):
-    """Largest collector-emitter voltage over time among the vce_ vectors."""
+def extreme_vce(vectors, pick):
+    """The vce_ vector whose extreme over time is picked, by max or min, with that value."""
     names = [name for name in vectors if is_vce(name)]
     if not names:
         raise ValueError("no vce_ vectors in the run")
-    peaks = {name: float(np.max(vectors[name])) for name in names}
-    worst = max(peaks, key=peaks.get)
-    return worst, peaks[worst]
+    reduce = np.max if pick is max else np.min
+    extremes = {name: float(reduce(vectors[name])) for name in names}
+    worst = pick(extremes, key=extremes.get)
+    return worst, extremes[worst]
+
+
+def highest_vce(vectors):
+    """Largest collector-emitter voltage over time among the vce_ vectors."""
+    return extreme_vce(vectors, max)
 
 
 def lowest_vce(vectors):
     """Smallest collector-emitter voltage over time among the vce_ vectors."""
-    names = [name for name in vectors if is_vce(name)]
-    if not names:
-        raise ValueError("no vce_ vectors in the run")
-    troughs = {name: float(np.min(vectors[name])) for name in names}
-    worst = min(troughs, key=troughs.get)
-    return worst, troughs[worst]
+    return extreme_vce(vectors, min)
 
 
 def main():

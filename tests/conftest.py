@@ -1,5 +1,6 @@
 """Shared test helpers"""
 
+import os
 import re
 import shutil
 import subprocess
@@ -44,6 +45,23 @@ def run_deck(name, folder, **params):
     if result.returncode != 0 or errors:
         raise RuntimeError(f"ngspice failed on {name} (exit {result.returncode}):\n{log[-2000:]}")
     return folder
+
+
+def run_post(module, folder):
+    """Run a bench's post script on a folder as signoff does, and echo what it printed."""
+    environment = dict(os.environ)
+    environment["SIGNOFF_DIR"] = str(folder)
+    result = subprocess.run([sys.executable, "-m", module], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    print(f"  python3 -m {module}: exit {result.returncode}")
+    for line in (result.stdout + result.stderr).splitlines():
+        print(f"    {line}")
+    return result
+
+
+def printed_figures(result):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)}
 
 
 @pytest.fixture

@@ -1,30 +1,17 @@
 """Function testbench measurement tests"""
 
-import os
-import subprocess
-import sys
-
 import numpy as np
 import pytest
-from conftest import ROOT
+from conftest import printed_figures, run_post
 
 from bablna import function
 
 
 def post(folder):
-    environment = dict(os.environ)
-    environment["SIGNOFF_DIR"] = str(folder)
-    result = subprocess.run([sys.executable, "-m", "bablna.function"], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
-    print(f"  python3 -m bablna.function: exit {result.returncode}")
-    for line in (result.stdout + result.stderr).splitlines():
-        print(f"    {line}")
-    return result
+    return run_post("bablna.function", folder)
 
 
-def figures(result):
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)}
+figures = printed_figures
 
 
 def three_tones(amplitudes, points=20000, stop=10e-9):
