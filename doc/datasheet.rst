@@ -190,45 +190,45 @@ settling time (schematic, fast_cold and slow_hot).
      - fast_cold
    * - Input 1 dB compression at 3 GHz (dBm)
      -
-     - P3_TT
-     - P3_SC
-     - P3_SH
-     - P3_FC
+     - -26.4
+     - -27.6
+     - -25.4
+     - -27.5
    * - Input 1 dB compression at 6 GHz (dBm)
      -
-     - P6_TT
-     - P6_SC
-     - P6_SH
-     - P6_FC
+     - -23.2
+     - -25.2
+     - -22.8
+     - -23.7
    * - Input 1 dB compression at 10 GHz (dBm)
      -
-     - P10_TT
-     - P10_SC
-     - P10_SH
-     - P10_FC
+     - -24.0
+     - -26.4
+     - -23.9
+     - -23.7
    * - Input 1 dB compression, lowest of the three (dBm)
      - -30 to -24.5
-     - PM_TT
-     - PM_SC
-     - PM_SH
-     - PM_FC
+     - -26.4
+     - -27.6
+     - -25.4
+     - -27.5
    * - Highest Vce up to -24.5 dBm, any tone (V)
      - at most 1.5
-     - VR_TT
-     - VR_SC
-     - VR_SH
-     - VR_FC
+     - 1.248
+     - 1.174
+     - 1.067
+     - 1.477
    * - Highest Vce up to each tone's own 1 dB point (V)
      - at most 1.5 (stretch)
-     - VP_TT
-     - VP_SC
-     - VP_SH
-     - VP_FC
+     - 1.238
+     - 1.162
+     - 1.062
+     - 1.513
 
-At fast_cold the 10 GHz compression point lies above the rated input, and
-Q2's Vce passes 1.5 V before the gain there is 1 dB down. That stretch row is
-open, and the rated input is set by it: the margin to the Vce limit at
--24.5 dBm is VR_MARGIN mV at fast_cold.
+At 6 and 10 GHz the compression points lie above the rated input at most
+corners. At fast_cold Q2's Vce reaches 1.513 V before the 10 GHz gain is 1 dB
+down, so that stretch row is open. The rated input is set by the Vce limit,
+with 23 mV of margin at fast_cold.
 
 Mismatch
 --------

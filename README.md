@@ -32,8 +32,8 @@ The figures below come from `signoff run signoff/bablna.toml` of 2026-12-23 on t
 | S21 over 20 mismatch samples at every corner | at least 13 dB | 13.96 dB | slow_hot, sample 17 | extracted |
 | S11 over 20 mismatch samples at every corner | at most -7 dB | -7.05 dB | fast_cold, sample 17 | extracted |
 | IIP3 of the transistors, 5.35 and 5.45 GHz at -30 dBm per tone | at least -22 dBm | -19.6 dBm | fast_cold | extracted |
-| Highest Vce up to the rated input, -24.5 dBm | at most 1.5 V | OD_VCE V | fast_cold | extracted |
-| Input 1 dB compression, lowest of 3, 6, 10 GHz | -30 to -24.5 dBm | OD_P1DB dBm | OD_P1DB_WHERE | extracted |
+| Highest Vce up to the rated input, -24.5 dBm | at most 1.5 V | 1.477 V | fast_cold | extracted |
+| Input 1 dB compression, lowest of 3, 6, 10 GHz | -30 to -24.5 dBm | -25.4 dBm | slow_hot | extracted |
 | IIP3 of the model at 5.4 GHz | at least -22 dBm | not built | | model |
 | Model S21 error at 6 GHz | at most 1 dB | not built | | model |
 | S11, stretch | at most -10 dB | -11.3 dB | slow_hot | extracted |
