@@ -366,7 +366,17 @@ Those that keep passives and transistors together move a sign-off corner with
 moved to the other supply with ``--at`` where needed. ``doc/crossings.csv``
 holds each row's value and signoff's verdict at each crossing.
 
-CROSSINGS_TEXT
+In the run of 2026-12-23 on the extracted core, every row was met at every
+crossing except these. The supply power reads 17.7 to 18.7 mW at 1.5 V; its
+limit is specified at 1.4 V and the typical corner only, but ``--corner``
+makes signoff judge every row at the crossing. With slow parts at 85 C and
+1.5 V the band's 1 dB compression point is -24.2 dBm, 0.3 dB above the rated
+input, so input_p1db misses there, while Vce stays at 1.27 V up to that
+point. The stretch row on Vce up to each tone's own compression point reads
+1.518 V with slow transistors and fast passives at -40 C and 1.5 V. The
+closest of the met rows are Q2's lowest Vce, 0.409 V with fast transistors,
+slow passives, 85 C and 1.3 V, and IIP3, -20.4 dBm with fast parts at -40 C
+and 1.3 V.
 
 Application notes
 -----------------
