@@ -61,6 +61,11 @@ def is_vce(name):
     return name.startswith("vce_")
 
 
+def vce_vectors(plot):
+    """The vce_ vectors of a raw-file plot, by name."""
+    return {name: plot[name] for name in plot.names if is_vce(name)}
+
+
 def extreme_vce(vectors, pick):
     """The vce_ vector whose extreme over time is picked, by max or min, with that value."""
     names = [name for name in vectors if is_vce(name)]
@@ -93,7 +98,7 @@ def main():
         plot = run.plot_with("v(rf_out)")
         amplitudes = tone_amplitudes(plot["time"], plot["v(rf_out)"], TONES_HZ, WINDOW_S)
         gains = transducer_gain_db(amplitudes, TONE_EMF_V, SOURCE_OHM, LOAD_OHM)
-        vectors = {name: plot[name] for name in plot.names if is_vce(name)}
+        vectors = vce_vectors(plot)
         device, vce = highest_vce(vectors)
         low_device, low_vce = lowest_vce(vectors)
     except (OSError, ValueError) as error:

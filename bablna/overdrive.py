@@ -54,8 +54,7 @@ def compression_point(levels, compression, vce):
 def read_run(folder, tone, level):
     path = Path(folder) / f"overdrive_{tone}_{level}.raw"
     plot = rawfile.read_raw(path).plot_with("v(rf_out)")
-    vectors = {name: plot[name] for name in plot.names if function.is_vce(name)}
-    return plot["time"], plot["v(rf_out)"], vectors
+    return plot["time"], plot["v(rf_out)"], function.vce_vectors(plot)
 
 
 def sweep(folder, tone):

@@ -47,13 +47,15 @@ def run_deck(name, folder, **params):
     return folder
 
 
-def run_post(module, folder):
+def run_post(module, *arguments, folder=None):
     """Run a bench's post script on a folder as signoff does, and echo what it printed."""
     environment = dict(os.environ)
-    environment["SIGNOFF_DIR"] = str(folder)
-    result = subprocess.run([sys.executable, "-m", module], cwd=ROOT,
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    result = subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
-    print(f"  python3 -m {module}: exit {result.returncode}")
+    print(f"  python3 -m {' '.join([module, *arguments])}: exit {result.returncode}")
     for line in (result.stdout + result.stderr).splitlines():
         print(f"    {line}")
     return result

@@ -8,7 +8,7 @@ from bablna import function
 
 
 def post(folder):
-    return run_post("bablna.function", folder)
+    return run_post("bablna.function", folder=folder)
 
 
 figures = printed_figures

@@ -8,7 +8,7 @@ from bablna import overdrive
 
 
 def post(folder):
-    return run_post("bablna.overdrive", folder)
+    return run_post("bablna.overdrive", folder=folder)
 
 
 figures = printed_figures

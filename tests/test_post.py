@@ -1,27 +1,15 @@
 """Post script tests"""
 
 import math
-import os
 import shutil
 import struct
-import subprocess
-import sys
 
 import pytest
-from conftest import ROOT
+from conftest import run_post
 
 
 def post(*arguments, folder=None):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    command = [sys.executable, "-m", "bablna.post", *arguments]
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
-    print(f"  python3 -m bablna.post {' '.join(arguments)}: exit {result.returncode}")
-    for line in (result.stdout + result.stderr).splitlines():
-        print(f"    {line}")
-    return result
+    return run_post("bablna.post", *arguments, folder=folder)
 
 
 def figures(result):
