@@ -176,8 +176,9 @@ no collector-emitter voltage exceeds 1.5 V at any corner, and the amplifier's
 every corner. Two or more tones with the same total power peak higher than one
 tone, so rate them by the single tone with the same peak. The overdrive
 testbench steps each tone in 3 dB steps and places each compression point
-between them, which reads 0.3 to 0.6 dB lower than 2 dB steps over a longer
-settling time (schematic, fast_cold and slow_hot).
+between them. On the schematic at fast_cold and slow_hot (``signoff sim
+signoff/bablna.toml overdrive --schematic`` of 2026-12-23) this placed the
+points 0.3 to 0.6 dB lower than 2 dB steps over 40 ns did on the same day.
 
 .. list-table::
    :header-rows: 1
@@ -275,9 +276,10 @@ is 29 % low.
 
 S21 keeps 0.96 dB above its limit at the worst sample, short of the 1 dB that
 the design aims for, and S11 keeps only 0.05 dB at fast_cold in the same
-sample. A separate 100-sample run at slow_hot, on the extracted core before
-the probed nets were brought to the core's level, put one sample under 14 dB
-(13.94 dB) and the rest at 14.51 dB or more. Q1's
+sample. A separate 100-sample ``signoff sim`` of the sparams testbench at
+slow_hot on 2026-12-23, on the extracted core before the probed nets were
+brought to the core's level, put one sample under 14 dB (13.94 dB) and the
+rest at 14.51 dB or more. Q1's
 current over the samples misses its own 10 % row, which stands open on the
 pending list: its reference is one emitter at Q1's density, and iref's 200 uA
 does not afford enough references to average the draws.
@@ -366,8 +368,8 @@ Those that keep passives and transistors together move a sign-off corner with
 moved to the other supply with ``--at`` where needed. ``doc/crossings.csv``
 holds each row's value and signoff's verdict at each crossing.
 
-In the run of 2026-12-23 on the extracted core, every row was met at every
-crossing except these. The supply power reads 17.7 to 18.7 mW at 1.5 V; its
+In the ``make crossings`` run of 2026-12-23 on the extracted core, every row
+was met at every crossing except these. The supply power reads 17.7 to 18.7 mW at 1.5 V; its
 limit is specified at 1.4 V and the typical corner only, but ``--corner``
 makes signoff judge every row at the crossing. With slow parts at 85 C and
 1.5 V the band's 1 dB compression point is -24.2 dBm, 0.3 dB above the rated

@@ -164,8 +164,8 @@ Review of the first cut
 
 These cases came from reading the first cut's netlists and running its
 testbenches. The figures after each fix come from ``signoff run
-signoff/bablna.toml`` of 2026-12-23 on the extracted core (run 3 in the
-datasheet), unless they name another run.
+signoff/bablna.toml`` of 2026-12-23 on the extracted core, the run that the
+datasheet's figures come from, unless they name another run.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry gives what failed in simulation, its cause and the fix now in the
-circuit. All were found on the schematic with the kit's models.
+circuit. All were found with the kit's models, on the schematic unless the
+entry says the extracted core.
 
 Supply resonance made the amplifier potentially unstable
 --------------------------------------------------------
@@ -113,3 +114,11 @@ the testbenches read (e2a, e2b, e3, na, nb, neb, neb2) are now nets of the
 core itself, labelled in the layout, and the startup testbench takes Q2's
 current from L3, Q1's from RL1's drop through a replica rppd, and the settling
 of every other device from the drop on its own resistor.
+
+The rated input left no Vce margin on the extracted core
+--------------------------------------------------------
+
+With the input rated at -24 dBm, the schematic kept Q2's Vce at 1.465 V at
+fast_cold, but the sign-off run on the extracted core read 1.4998 V. The drawn
+core's gain tilts 0.46 dB up at 10 GHz, where Q2's collector swings most. The
+rated input is now -24.5 dBm, which gives 1.477 V on the extracted core.
