@@ -386,8 +386,8 @@ Application notes
 - Drive iref with a current of 200 uA at 27 C that is proportional to
   absolute temperature. The PTAT current holds gm1, and with RE2 in rppd also
   gm2 RE2, constant with temperature. The iref pin sits at 0.93 V at
-  tt and 0.98 V at slow_hot, so the source needs that much compliance at
-  1.3 V.
+  tt and 0.98 V at slow_hot (startup testbench, extracted core), so the
+  source needs that much compliance at 1.3 V.
 - The source's DC block must be 22 pF or less. L1 is a DC short, so the block
   charges through R_f1 from the ramping iref, and with 47 pF the currents are
   still 14 % away from their final values 200 ns after the ramp at slow_cold.

@@ -48,7 +48,7 @@ The rated maximum input is -24.5 dBm, one tone. The verdict of the run is SIGNOF
 |---|---|---|---|
 | rf_in | input | about 0.77 V DC, set through L1 | AC-coupled 50 ohm source, 3 to 10 GHz, at most -24.5 dBm. Its DC block must be 22 pF or less, because the ramping iref charges it through R_f1 at start-up |
 | rf_out | output | DC-free through C_out | 50 ohm load (mixer input) |
-| iref | input | 200 uA at 27 C, proportional to absolute temperature | the pin sits at 0.93 V at tt and up to 0.98 V at slow_hot |
+| iref | input | 200 uA at 27 C, proportional to absolute temperature | the pin sits at 0.93 V at tt and 0.98 V at slow_hot (startup testbench, extracted core, 2026-12-23) |
 | vcc | supply | 1.3 to 1.5 V | |
 | gnd | ground | 0 V | |
 
@@ -63,9 +63,9 @@ make signoff    # the drawn core's DRC, LVS and extraction, then every testbench
 make test       # the measurement code's tests on small ngspice decks
 ```
 
-`make signoff` takes about 15 minutes on 8 cores, most of it in the overdrive testbench on the extracted core.
+`make signoff` took 12 minutes on 8 cores on a fresh clone, most of it in the overdrive testbench on the extracted core.
 
-Other targets: `make layout` draws the core into `build/gds/lna_core.gds` and prints the resistance of its current-carrying paths, `make layout-picture` redraws `doc/img/lna_core_layout.png`, `make sizing` prints the first-stage sizing and the Friis noise budget, `make sim BENCH=noise CORNER=slow_hot` runs one testbench at one corner, `make plots` draws the datasheet curves from the last sign-off run, and `make crossings` runs every testbench through `signoff sim` at the thirteen crossings of the operating ranges and gathers signoff's figures and verdicts into `doc/crossings.csv`. It runs two simulations at once (`JOBS=4` runs four) and takes about half an hour on the extracted core.
+Other targets: `make layout` draws the core into `build/gds/lna_core.gds` and prints the resistance of its current-carrying paths, `make layout-picture` redraws `doc/img/lna_core_layout.png`, `make sizing` prints the first-stage sizing and the Friis noise budget, `make sim BENCH=noise CORNER=slow_hot` runs one testbench at one corner, `make plots` draws the datasheet curves from the last sign-off run, and `make crossings` runs every testbench through `signoff sim` at the thirteen crossings of the operating ranges and gathers signoff's figures and verdicts into `doc/crossings.csv`. It runs two simulations at once (`JOBS=4` runs four), and with four it took 23 minutes on the extracted core.
 
 To use the amplifier in your own deck, include `ip/lna.sp` and instantiate `lna rf_in rf_out iref vcc gnd`. Load the kit's corner libraries and the r3_cmc OSDI model that rppd needs.
 
