@@ -5,6 +5,10 @@ bablna function, three tones into 50 ohm
 vsup sup 0 {vdd}
 lsup sup sup_r 0.5n
 rsup sup_r vcc 0.5
+
+* IP ground back to the source's ground through bond wire and package
+lvss vss vss_r 100p
+rvss vss_r 0 0.1
 biref 0 iref i = 200u*(temper + 273.15)/300.15
 
 * -40 dBm available per tone (6.325 mV EMF) at 3, 6 and 10 GHz
@@ -13,26 +17,29 @@ vt6 t6 t10 dc 0 sin(0 6.325m 6g)
 vt10 t10 0 dc 0 sin(0 6.325m 10g)
 rs src p1 50
 cac p1 rf_in 10p
-rload rf_out 0 50
+rload rf_out vss 50
 
-xlna rf_in rf_out iref vcc 0 lna
+xlna rf_in rf_out iref vcc vss lna
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save none
-save v(rf_out) v(vcc) v(xlna.xcore.c1) v(xlna.c2) v(xlna.xcore.e2a) v(xlna.xcore.e2b)
+save v(rf_out) v(vss) v(vcc) v(xlna.xcore.c1) v(xlna.c2) v(xlna.xcore.e2a) v(xlna.xcore.e2b)
 + v(xlna.xcore.e3) v(xlna.xcore.na) v(xlna.xcore.nb) v(xlna.xcore.neb) v(xlna.xcore.neb2)
 tran 1p 10n 0 1p
 
+* output across the mixer's load
+let vout = v(rf_out) - v(vss)
+
 * collector-emitter voltage of every transistor
-let vce_q1 = v(xlna.xcore.c1)
+let vce_q1 = v(xlna.xcore.c1) - v(vss)
 let vce_q2a = v(xlna.c2) - v(xlna.xcore.e2a)
 let vce_q2b = v(xlna.c2) - v(xlna.xcore.e2b)
 let vce_q3 = v(vcc) - v(xlna.xcore.e3)
-let vce_qa = v(xlna.xcore.na)
+let vce_qa = v(xlna.xcore.na) - v(vss)
 let vce_qb = v(xlna.xcore.nb) - v(xlna.xcore.neb)
 let vce_qb2 = v(xlna.xcore.nb) - v(xlna.xcore.neb2)
-write function.raw v(rf_out) vce_q1 vce_q2a vce_q2b vce_q3 vce_qa vce_qb vce_qb2
+write function.raw vout vce_q1 vce_q2a vce_q2b vce_q3 vce_qa vce_qb vce_qb2
 .endc
 .end

@@ -5,15 +5,19 @@ bablna supply power
 vsup sup 0 pwl(0 0 10n {vdd})
 lsup sup sup_r 0.5n
 rsup sup_r vcc 0.5
+
+* IP ground back to the source's ground through bond wire and package
+lvss vss vss_r 100p
+rvss vss_r 0 0.1
 biref 0 iref_pin i = 200u*(temper + 273.15)/300.15*min(time/10n, 1)
 viref iref_pin iref 0
 
 * quiet 50 ohm source behind its 10 pF DC block, mixer load
 rs p1 0 50
 cac p1 rf_in 10p
-rload rf_out 0 50
+rload rf_out vss 50
 
-xlna rf_in rf_out iref vcc 0 lna
+xlna rf_in rf_out iref vcc vss lna
 
 .option method=gear reltol=1e-4
 .control

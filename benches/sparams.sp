@@ -6,15 +6,19 @@ vsup sup 0 {vdd}
 lsup sup sup_r 0.5n
 rsup sup_r vcc 0.5
 
+* IP ground back to the source's ground through bond wire and package
+lvss vss vss_r 100p
+rvss vss_r 0 0.1
+
 * PTAT reference, 200 uA at 27 C
 biref 0 iref i = 200u*(temper + 273.15)/300.15
 
 * ports: 50 ohm source behind its 10 pF DC block, 50 ohm mixer input
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 cac p1 rf_in 10p
-vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+vp2 rf_out vss dc 0 ac 0 portnum 2 z0 50
 
-xlna rf_in rf_out iref vcc 0 lna
+xlna rf_in rf_out iref vcc vss lna
 
 .control
 set num_threads=1

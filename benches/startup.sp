@@ -5,6 +5,10 @@ bablna start-up, 1 us supply ramp
 vsup sup 0 pwl(0 0 1u {vdd})
 lsup sup sup_r 0.5n
 rsup sup_r vcc 0.5
+
+* IP ground back to the source's ground through bond wire and package
+lvss vss vss_r 100p
+rvss vss_r 0 0.1
 biref 0 iref_pin i = 200u*(temper + 273.15)/300.15*min(time/1u, 1)
 viref iref_pin iref 0
 
@@ -12,9 +16,9 @@ viref iref_pin iref 0
 .param cac=10p
 rs p1 0 50
 cac p1 rf_in {cac}
-rload rf_out 0 50
+rload rf_out vss 50
 
-xlna rf_in rf_out iref vcc 0 lna
+xlna rf_in rf_out iref vcc vss lna
 
 * replica of RL1 across RL1's own voltage, for Q1's current. The core is
 * extracted flat, so the transistors cannot be probed by name.
@@ -26,7 +30,7 @@ xrl1 rl1_in 0 0 rppd w=2u l=1.66u b=0
 .control
 set num_threads=1
 save none
-save i(viref) i(vrl1) v(vcc) v(iref) v(xlna.xcore.c1) v(xlna.xcore.e3) v(xlna.xcore.na)
+save i(viref) i(vrl1) v(vcc) v(iref) v(vss) v(xlna.xcore.c1) v(xlna.xcore.e3) v(xlna.xcore.na)
 + v(xlna.xcore.neb) v(xlna.xcore.neb2) l.xlna.xl3.lcore#branch
 tran 0.5n 3u 0 1n
 
@@ -35,10 +39,10 @@ tran 0.5n 3u 0 1n
 * their feed and emitter resistors
 let drop_q1 = v(vcc) - v(xlna.xcore.c1)
 let current_q2 = abs(l.xlna.xl3.lcore#branch)
-let drop_q3 = v(xlna.xcore.e3)
+let drop_q3 = v(xlna.xcore.e3) - v(vss)
 let drop_qa = v(iref) - v(xlna.xcore.na)
-let drop_qb = v(xlna.xcore.neb)
-let drop_qb2 = v(xlna.xcore.neb2)
+let drop_qb = v(xlna.xcore.neb) - v(vss)
+let drop_qb2 = v(xlna.xcore.neb2) - v(vss)
 let worst = 0
 foreach name drop_q1 current_q2 drop_q3 drop_qa drop_qb drop_qb2
   meas tran early find $name at=1.2u

@@ -1,6 +1,6 @@
 * bablna follower
 
-.subckt follower c2 rf_out e3 vcc gnd
+.subckt follower c2 rf_out e3 vcc vss
 
 * AC coupling from Q2's collector, so Q2's collector can sit low for Vce headroom
 * while the follower keeps its own operating point. 1.95 pF against about 80 fF at b3.
@@ -10,13 +10,13 @@ xcc3 b3 c2 cap_cmim w=36u l=36u
 
 * base fed from vcc. Vcc minus Vbe3 stays near 0.55 V at tt, fast_cold and slow_hot,
 * because the supply and Vbe corners move together. 1.5k is 25 times the impedance at c2
-xrb3 vcc b3 gnd rppd w=2u l=11.27u b=0
+xrb3 vcc b3 vss rppd w=2u l=11.27u b=0
 
 * 10 emitters, the most one device takes, for the lowest re3 (2.9 ohm) at 0.3 mA per emitter
-xq3 vcc b3 e3 gnd npn13G2 Nx=10
+xq3 vcc b3 e3 vss npn13G2 Nx=10
 
 * 183 ohm pull-down gives 3 mA at tt from an emitter near 0.55 V (2.1 mA slow_cold, 3.7 mA fast_cold)
-xrpd e3 gnd gnd rppd w=6u l=3.95u b=0
+xrpd e3 vss vss rppd w=6u l=3.95u b=0
 
 * 9.8 pF output block in two halves, since one cmim is limited to 8 pF. 5.4 ohm of reactance at 3 GHz against the 50 ohm load
 xcouta e3 rf_out cap_cmim w=57u l=57u

@@ -2,37 +2,37 @@
 .include coil.sp
 .include lna_core.sp
 
-.subckt lna rf_in rf_out iref vcc gnd
+.subckt lna rf_in rf_out iref vcc vss
 
 * ladder
 * C1 is half of the 0.32 pF of the ladder equations, because Cpi1, the wires
 * and stage 2's Miller input already load the upper band edge
-xc1 rf_in gnd cap_cmim w=10.5u l=10.5u
+xc1 rf_in vss cap_cmim w=10.5u l=10.5u
 * L1 above the ladder's 2.65 nH, because its loss shunts the source (0.4 dB
 * less noise at 3 GHz for 0.5 dB of S11)
 xl1 rf_in bias1 coil l=3.5n
 xl2 rf_in b1 coil l=0.8n
 
 * C_dec, an RF ground for L1. With C1 and C_ac it sets the start-up time.
-xcdec bias1 gnd cap_cmim w=57.7u l=57.7u
+xcdec bias1 vss cap_cmim w=57.7u l=57.7u
 
 * L3 and its feed. The 75 + 12 ohm drop sets Q2's Vce near 1.15 V at fast_cold, so
 * it stays under 1.5 V up to the rated input, and near 0.5 V at slow_hot, above the
 * 0.4 V bottom of the range that the HBT card is fitted over
 xl3 vcc_l3 nl3 coil l=1n
-xrl3 vcc vcc_l3 gnd rppd w=10u l=2.62u b=0
+xrl3 vcc vcc_l3 vss rppd w=10u l=2.62u b=0
 
 * 12 ohm in series with L3 lifts the load at 3 GHz, where the gain is lowest,
 * by 1.1 dB and at 10 GHz by 0.1 dB
-xrs3 nl3 c2 gnd rppd w=20u l=0.65u b=0
-xcl3a vcc_l3 gnd cap_cmim w=72u l=72u
-xcl3b vcc_l3 gnd cap_cmim w=72u l=72u
-xcl3c vcc_l3 gnd cap_cmim w=72u l=72u
-xcl3d vcc_l3 gnd cap_cmim w=72u l=72u
-xcl3e vcc_l3 gnd cap_cmim w=72u l=72u
+xrs3 nl3 c2 vss rppd w=20u l=0.65u b=0
+xcl3a vcc_l3 vss cap_cmim w=72u l=72u
+xcl3b vcc_l3 vss cap_cmim w=72u l=72u
+xcl3c vcc_l3 vss cap_cmim w=72u l=72u
+xcl3d vcc_l3 vss cap_cmim w=72u l=72u
+xcl3e vcc_l3 vss cap_cmim w=72u l=72u
 
 * supply decoupling
-xcvcc vcc gnd cap_cmim w=81.6u l=81.6u
+xcvcc vcc vss cap_cmim w=81.6u l=81.6u
 
 * damped decoupling, 29 pF behind 3 ohm. The 0.5 nH feed and 10 pF alone ring
 * near 2.2 GHz, where the shared supply closes a loop around the follower and
@@ -41,14 +41,14 @@ xcdampa vcc vdamp cap_cmim w=70u l=70u
 xcdampb vcc vdamp cap_cmim w=70u l=70u
 xcdampc vcc vdamp cap_cmim w=70u l=70u
 xcdampd vcc vdamp cap_cmim w=70u l=70u
-xrdamp vdamp gnd gnd rppd w=40u l=0.2u b=0
+xrdamp vdamp vss vss rppd w=40u l=0.2u b=0
 
-xcore b1 bias1 c2 rf_out iref vcc gnd lna_core
+xcore b1 bias1 c2 rf_out iref vcc vss lna_core
 
 * estimated loads of the undrawn wiring from the core's edge to the coils and pads
-cw_rf_in rf_in gnd 10f
-cw_b1 b1 gnd 4f
-cw_bias1 bias1 gnd 4f
-cw_c2 c2 gnd 6f
-cw_rf_out rf_out gnd 10f
+cw_rf_in rf_in vss 10f
+cw_b1 b1 vss 4f
+cw_bias1 bias1 vss 4f
+cw_c2 c2 vss 6f
+cw_rf_out rf_out vss 10f
 .ends lna

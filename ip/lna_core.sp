@@ -4,11 +4,11 @@
 .include follower.sp
 .include bias.sp
 
-.subckt lna_core b1 bias1 c2 rf_out iref vcc gnd
+.subckt lna_core b1 bias1 c2 rf_out iref vcc vss
 * The emitter and reference nets are brought out to this level, so the testbenches
 * probe one name in the schematic and in the extracted layout.
-xs1 b1 c1 vcc gnd stage1
-xs2 c1 b2 c2 e2a e2b gnd stage2
-xfo c2 rf_out e3 vcc gnd follower
-xbi iref bias1 b2 na nb neb neb2 vcc gnd bias
+xs1 b1 c1 vcc vss stage1
+xs2 c1 b2 c2 e2a e2b vss stage2
+xfo c2 rf_out e3 vcc vss follower
+xbi iref bias1 b2 na nb neb neb2 vcc vss bias
 .ends lna_core

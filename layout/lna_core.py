@@ -286,7 +286,7 @@ q1b = npn_left("xq1b", qa.box[2] + GAP, y1)
 for q in (q1a, qa, q1b):
     q.strap_down(BUS - 1.0)
 for name, q in (("xq1a", q1a), ("xq1b", q1b)):
-    wire(name + " emitter to gnd", ["M2"], q.emitter[1] - BUS, q.emitter[2] - q.emitter[0])
+    wire(name + " emitter to vss", ["M2"], q.emitter[1] - BUS, q.emitter[2] - q.emitter[0])
 
 # Tap each Q1 collector at its centre and bridge the taps over xqa on Metal3.
 # The taps stay small because every um2 on c1 costs gain.
@@ -407,7 +407,7 @@ for b in (reb_bottom, reb2_bottom):
 # Drop each RE2 half's bottom end to the bus on a stack of Metal1 to Metal5
 for r in (re2a, re2b):
     b = r.bottom
-    r.path = "%s to gnd" % ("xre2a" if r is re2a else "xre2b")
+    r.path = "%s to vss" % ("xre2a" if r is re2a else "xre2b")
     strap = (b[0], BUS, b[2], b[3])
     counts = stack(*strap, "M1", "M5")
     through(r.path, {"V1": counts["V1"]})
@@ -521,8 +521,8 @@ stack(*e3_stack, "M2", "TM1")
 rpd_ground = (b[0] - 5.0, BUS - 4.0, b[2] + 5.0, b[3])
 rect("M1", *rpd_ground)
 rect("M2", rpd_ground[0], BUS - 1.0, rpd_ground[2], b[3])
-through("xrpd to gnd", {"V1": cuts("M1", *rpd_ground)})
-wire("xrpd to gnd", ["M2"], b[1] - BUS, rpd_ground[2] - rpd_ground[0])
+through("xrpd to vss", {"V1": cuts("M1", *rpd_ground)})
+wire("xrpd to vss", ["M2"], b[1] - BUS, rpd_ground[2] - rpd_ground[0])
 
 # Stack Q3's collector to TopMetal1 and join xrb3's top end to it
 plate3, counts3 = q3.collector_plate(rb3.top[3] - q3.collector[1], "TM1")
@@ -550,21 +550,21 @@ label("M3", "iref", 0.0, iref_y, 1.0, iref_y + 0.5)
 
 # Lay the ground bus along the bottom edge, every metal from Metal2 up
 stack(0.0, 0.0, e3_stack[2], BUS, "M2", "TM2")
-gnd_x = centre2
-label("TM2", "gnd", gnd_x - 5.0, 0.0, gnd_x + 5.0, 1.0)
+vss_x = centre2
+label("TM2", "vss", vss_x - 5.0, 0.0, vss_x + 5.0, 1.0)
 
-# Tie the substrate to gnd with taps under the bus
+# Tie the substrate to vss with taps under the bus
 for x in (q1a.centre, qa.centre, q1b.centre, q2a.centre, centre2, q2b.centre, q3.centre):
     place(pcell("ptap1", {"w": "8u", "l": "1u"}), x - 4.0, 6.0)
     cuts("M1", x - 3.84, 6.03, x + 3.84, 6.97)
 
 # Sum the ground returns. The current is taken to climb every cut level
 # under its own footprint and then to run in TopMetal1 and TopMetal2 only.
-returns = [("xq1a emitter to gnd", q1a.emitter, q1a.centre),
-           ("xq1b emitter to gnd", q1b.emitter, q1b.centre),
+returns = [("xq1a emitter to vss", q1a.emitter, q1a.centre),
+           ("xq1b emitter to vss", q1b.emitter, q1b.centre),
            (re2a.path, re2a.bottom, re2a.centre),
            (re2b.path, re2b.bottom, re2b.centre),
-           ("xrpd to gnd", rpd_ground, rpd.centre)]
+           ("xrpd to vss", rpd_ground, rpd.centre)]
 for path, footprint, x in returns:
     box = pya.Box(dbu(footprint[0]), 0, dbu(footprint[2]), dbu(BUS))
     counts = {}
@@ -573,7 +573,7 @@ for path, footprint, x in returns:
         counts[name] = sum(1 for c in top.shapes(layer_index[name]).each_overlapping(box)
                            if box.contains(c.bbox().center()))
     through(path, counts)
-    wire(path, ["TM1", "TM2"], abs(x - gnd_x), BUS)
+    wire(path, ["TM1", "TM2"], abs(x - vss_x), BUS)
 
 # Lay the supply band along the top edge, leaving TopMetal1 to c2's riser
 band_h = 14.0

@@ -23,7 +23,8 @@ foreach tone 3g 6g 10g
     let vce_low = v(low)
     let vce_high = v(high)
     set name = "overdrive_{$tone}_{$level}.raw"
-    write $name v(rf_out) vce_low vce_high
+    let vout = v(rf_out)
+    write $name vout vce_low vce_high
   end
 end
 .endc

@@ -17,6 +17,7 @@ vhigh high 0 dc 1.2 sin(1.2 0.2 1g)
 tran 1p 10n 0 1p
 let vce_low = v(low)
 let vce_high = v(high)
-write function.raw v(rf_out) vce_low vce_high
+let vout = v(rf_out)
+write function.raw vout vce_low vce_high
 .endc
 .end
