@@ -35,7 +35,7 @@ CROSSINGS := slow_cold_high slow_hot_high fast_cold_low fast_hot_low fast_hot_hi
 BENCHES ?= $(shell $(PYTHON) -m bablna.gather benches $(CONFIG))
 CROSSING_RUNS = $(foreach crossing,$(CROSSINGS),$(foreach bench,$(BENCHES),$(CROSSING_DIR)/$(crossing)/$(bench)))
 
-.PHONY: setup sizing test sim signoff plots crossings crossing-runs layout layout-picture clean FORCE
+.PHONY: setup sizing test sim signoff results plots crossings crossing-runs layout layout-picture clean FORCE
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -51,6 +51,12 @@ sim: layout
 
 signoff: setup layout
 	signoff run signoff/lna_core.toml; core=$$?; signoff run $(CONFIG); amplifier=$$?; exit $$((core > amplifier ? core : amplifier))
+
+# one line a row and corner from the last make signoff, for the datasheet
+RUN ?= signoff run of signoff/bablna.toml and signoff/lna_core.toml, extracted core
+results:
+	$(PYTHON) -m bablna.gather results doc/results.csv build/signoff/bablna --run "$(RUN)"
+	$(PYTHON) -m bablna.gather results doc/results_core.csv build/signoff/lna_core --run "$(RUN)"
 
 plots: setup
 	$(PYTHON) -m bablna.plots

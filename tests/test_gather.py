@@ -126,3 +126,57 @@ def test_failed_gather_writes_nothing(tmp_path, capsys):
     assert gather.main(["table", str(output), str(folder)]) == 1
     assert not output.exists()
     assert "is no number" in capsys.readouterr().err
+
+
+def run_folder(root, values="run_values.csv", table="run_table.md"):
+    spec = root / "run" / "spec"
+    spec.mkdir(parents=True)
+    shutil.copy(CASES / values, spec / "values.csv")
+    (spec / "table.md").write_text(table if table.startswith("|") else (CASES / table).read_text())
+    return spec.parent
+
+
+def test_known_results(tmp_path):
+    output = tmp_path / "results.csv"
+    assert gather.main(["results", str(output), str(run_folder(tmp_path)), "--run", "a test run"]) == 0
+    comments, lines = read_csv(output)
+    for line in lines:
+        print(f"  {line['row']:26} {line['corner']:9} {line['worst']:>6} {line['mean']:>6} {line['sigma']:>6} "
+              f"{line['status']:18} {line['source']}")
+    assert "# run: a test run" in comments
+    assert list(lines[0]) == gather.RESULT_COLUMNS
+    assert [(line["row"], line["corner"]) for line in lines] == [
+        ("s11", "tt"), ("s11", "slow_hot"), ("s21_mismatch", "tt"), ("s21_mismatch", "slow_hot"),
+        ("iip3", "tt"), ("iip3", "slow_hot"), ("model_agreement", "tt"), ("model_agreement", "slow_hot"),
+        ("noise_figure_6ghz_stretch", "tt")]
+
+    # worst by the limit's side, with samples interleaved over corners
+    worst = {(line["row"], line["corner"]): line for line in lines}
+    assert worst["s11", "slow_hot"]["worst"] == "-9.5" and worst["s11", "tt"]["worst"] == "-12"
+    tt = worst["s21_mismatch", "tt"]
+    assert (tt["worst"], tt["worst_at"], tt["samples"], tt["status"]) == ("12.5", "tt sample 3", "3", "missed")
+    assert float(tt["mean"]) == pytest.approx(14.5) and float(tt["sigma"]) == pytest.approx(1.8028, rel=1e-3)
+    hot = worst["s21_mismatch", "slow_hot"]
+    assert (hot["worst"], hot["status"], float(hot["mean"])) == ("13", "met", 14.0)
+    assert worst["iip3", "tt"]["worst"] == "-20" and worst["iip3", "slow_hot"]["worst"] == "-19"
+    assert worst["model_agreement", "tt"]["worst"] == "0.4"
+
+    # source from the row's words
+    assert worst["iip3", "tt"]["source"] == "model"
+    assert worst["model_agreement", "tt"]["source"] == "model against extracted"
+    assert worst["s11", "tt"]["source"] == "extracted"
+    assert worst["noise_figure_6ghz_stretch", "tt"]["status"] == "missed (stretch)"
+
+
+@pytest.mark.parametrize("limit", ["below -7", "at most seven", "-30 to -24.5"])
+def test_results_unknown_limit(tmp_path, limit):
+    table = (CASES / "run_table.md").read_text().replace("| at most -7 |", f"| {limit} |")
+    output = tmp_path / "results.csv"
+    assert gather.main(["results", str(output), str(run_folder(tmp_path, table=table)), "--run", "x"]) == 1
+    assert not output.exists()
+
+
+def test_results_missing_values(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "spec" / "values.csv").unlink()
+    assert gather.main(["results", str(tmp_path / "results.csv"), str(folder), "--run", "x"]) == 1
