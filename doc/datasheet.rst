@@ -303,15 +303,15 @@ from the drawn shapes with the kit's typical sheet and cut resistance:
 
    * - Path
      - Resistance (ohm)
-   * - Q1 emitters to gnd
+   * - Q1 emitters to vss
      - 0.142 and 0.125
    * - Q2 collectors to c2
      - 0.180 each
-   * - Q2 emitters to RE2, RE2 to gnd
+   * - Q2 emitters to RE2, RE2 to vss
      - 0.044 and 0.043 each
    * - Q3 collector from vcc
      - 0.144
-   * - Q3 emitter to R_pd, R_pd to gnd
+   * - Q3 emitter to R_pd, R_pd to vss
      - 0.056 and 0.141
    * - RL1 to vcc
      - 0.157 and 0.143

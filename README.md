@@ -10,7 +10,7 @@ The input match is a fourth-order LC ladder. The pad capacitor C1 and the choke 
              │                   │
             C1      L1 to bias1  └─► CC2 ─► stage2: 2 x Q2 CE, RE2, L3 + 12 ohm to vcc_l3 ─► CC3 ─► follower: Q3, R_pd ─► C_out ─► rf_out
              │      (C_dec)
-            gnd       ▲ R_f1                     ▲ R_f2
+            vss       ▲ R_f1                     ▲ R_f2
                       └──── bias: leg A (Q1) and leg B (two cells for Q2) ◄── iref
 ```
 
@@ -50,7 +50,7 @@ The rated maximum input is -24.5 dBm, one tone. The verdict of the run is SIGNOF
 | rf_out | output | DC-free through C_out | 50 ohm load (mixer input) |
 | iref | input | 200 uA at 27 C, proportional to absolute temperature | the pin sits at 0.93 V at tt and 0.98 V at slow_hot (startup testbench, extracted core, 2026-12-23) |
 | vcc | supply | 1.3 to 1.5 V | |
-| gnd | ground | 0 V | |
+| vss | ground | 0 V | every substrate tie of the core is on it. The testbenches return it to the source's ground through 100 pH and 0.1 ohm, with the load on vss |
 
 ## Getting started
 
@@ -67,7 +67,7 @@ make test       # the measurement code's tests on small ngspice decks
 
 Other targets: `make layout` draws the core into `build/gds/lna_core.gds` and prints the resistance of its current-carrying paths, `make layout-picture` redraws `doc/img/lna_core_layout.png`, `make sizing` prints the first-stage sizing and the Friis noise budget, `make sim BENCH=noise CORNER=slow_hot` runs one testbench at one corner, `make plots` draws the datasheet curves from the last sign-off run, and `make crossings` runs every testbench through `signoff sim` at the thirteen crossings of the operating ranges and gathers signoff's figures and verdicts into `doc/crossings.csv`. It runs two simulations at once (`JOBS=4` runs four), and with four it took 23 minutes on the extracted core.
 
-To use the amplifier in your own deck, include `ip/lna.sp` and instantiate `lna rf_in rf_out iref vcc gnd`. Load the kit's corner libraries and the r3_cmc OSDI model that rppd needs.
+To use the amplifier in your own deck, include `ip/lna.sp` and instantiate `lna rf_in rf_out iref vcc vss`. Do not name the ground net gnd, because ngspice takes a node of that name as node 0 in every subcircuit and any return impedance you give it is lost. Load the kit's corner libraries and the r3_cmc OSDI model that rppd needs.
 
 ## Files
 
