@@ -95,8 +95,8 @@ def main():
     path = Path(folder) / "function.raw"
     try:
         run = rawfile.read_raw(path)
-        plot = run.plot_with("v(vout)")
-        amplitudes = tone_amplitudes(plot["time"], plot["v(vout)"], TONES_HZ, WINDOW_S)
+        plot = run.plot_with("vout")
+        amplitudes = tone_amplitudes(plot["time"], plot["vout"], TONES_HZ, WINDOW_S)
         gains = transducer_gain_db(amplitudes, TONE_EMF_V, SOURCE_OHM, LOAD_OHM)
         vectors = vce_vectors(plot)
         device, vce = highest_vce(vectors)

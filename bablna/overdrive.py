@@ -53,8 +53,8 @@ def compression_point(levels, compression, vce):
 
 def read_run(folder, tone, level):
     path = Path(folder) / f"overdrive_{tone}_{level}.raw"
-    plot = rawfile.read_raw(path).plot_with("v(vout)")
-    return plot["time"], plot["v(vout)"], function.vce_vectors(plot)
+    plot = rawfile.read_raw(path).plot_with("vout")
+    return plot["time"], plot["vout"], function.vce_vectors(plot)
 
 
 def sweep(folder, tone):

@@ -10,7 +10,8 @@ One tone at a time through a 6 dB attenuator that compresses above -30.5 dBm
 vt src 0 dc 0 sin(0 {vemf} {ftone})
 rs src in 50
 rin in 0 50
-bout rf_out 0 v = 0.5*v(in)*{pwr(10, -drop/20)}
+vvss vss 0 dc 0
+bout rf_out vss v = 0.5*v(in)*{pwr(10, -drop/20)}
 vlow low 0 dc {vlow} sin({vlow} 0.1 1g)
 vhigh high 0 dc {phigh} sin({phigh} 0.2 1g)
 .control
@@ -23,7 +24,7 @@ foreach tone 3g 6g 10g
     let vce_low = v(low)
     let vce_high = v(high)
     set name = "overdrive_{$tone}_{$level}.raw"
-    let vout = v(rf_out)
+    let vout = v(rf_out) - v(vss)
     write $name vout vce_low vce_high
   end
 end
