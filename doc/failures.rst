@@ -122,3 +122,15 @@ With the input rated at -24 dBm, the schematic kept Q2's Vce at 1.465 V at
 fast_cold, but the sign-off run on the extracted core read 1.4998 V. The drawn
 core's gain tilts 0.46 dB up at 10 GHz, where Q2's collector swings most. The
 rated input is now -24.5 dBm, which gives 1.477 V on the extracted core.
+
+The ground port was the simulator's ground
+------------------------------------------
+
+The IP's ground pin was named gnd. ngspice takes a node of that name as node 0
+inside every subcircuit, whatever the instance connects to the pin, so an
+inductor placed between the pin and the source's ground changed nothing and
+no testbench could give the ground a return impedance. The port and net are
+now vss in the netlists and the layout's labels, with every substrate tie on
+it, and every testbench returns vss to the source's ground through 100 pH and
+0.1 ohm with the load on vss. At 100 pH the least K at fast_cold fell from
+4.32 to 1.47 (signoff sim of the sparams testbench, extracted core).
