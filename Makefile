@@ -35,7 +35,14 @@ CROSSINGS := slow_cold_high slow_hot_high fast_cold_low fast_hot_low fast_hot_hi
 BENCHES ?= $(shell $(PYTHON) -m bablna.gather benches $(CONFIG))
 CROSSING_RUNS = $(foreach crossing,$(CROSSINGS),$(foreach bench,$(BENCHES),$(CROSSING_DIR)/$(crossing)/$(bench)))
 
-.PHONY: setup sizing test sim signoff results plots crossings crossing-runs layout layout-picture clean FORCE
+# ground inductance shared by the IP, the source and an off-chip load
+GROUND_CONFIG := crossings/ground_return.toml
+GROUND_DIR ?= build/ground_return
+GROUND_CORNERS := tt slow_cold slow_hot fast_cold
+GROUND_STEPS := 0 5p 10p 15p 20p 30p 50p 100p 200p
+GROUND_RUNS = $(foreach corner,$(GROUND_CORNERS),$(foreach step,$(GROUND_STEPS),$(GROUND_DIR)/$(corner)_lgnd_$(step)/ground_return))
+
+.PHONY: setup sizing test sim signoff results plots crossings crossing-runs ground-return ground-return-runs layout layout-picture clean FORCE
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -73,6 +80,20 @@ $(CROSSING_DIR)/%.log: FORCE
 	@rm -rf $(CROSSING_DIR)/$* && mkdir -p $(@D)
 	@echo "== $(subst /, ,$*)"
 	@signoff sim $(crossing.$(patsubst %/,%,$(dir $*))) $(notdir $*) --samples 0 -j 1 --out $(CROSSING_DIR)/$* >$@ 2>&1; \
+	status=$$?; grep '^row ' $@ || tail -n 5 $@; [ $$status -le 1 ]
+
+ground-return: setup layout
+	$(MAKE) --no-print-directory -j $(JOBS) -O ground-return-runs RUNS="$(GROUND_RUNS)"
+	$(PYTHON) -m bablna.gather sweep doc/ground_return.csv lgnd $(GROUND_RUNS) --generator "make ground-return"
+
+ground-return-runs: $(addsuffix .log,$(RUNS))
+
+# As for the crossings, exit 1 is a missed row that the table records
+$(GROUND_DIR)/%/ground_return.log: FORCE
+	@rm -rf $(@D)/ground_return && mkdir -p $(@D)
+	@echo "== $(subst _lgnd_, lgnd=,$*)"
+	@signoff sim $(GROUND_CONFIG) ground_return --corner $(firstword $(subst _lgnd_, ,$*)) \
+	--at lgnd=$(lastword $(subst _lgnd_, ,$*)) --samples 0 -j 1 --out $(@D)/ground_return >$@ 2>&1; \
 	status=$$?; grep '^row ' $@ || tail -n 5 $@; [ $$status -le 1 ]
 
 layout:
