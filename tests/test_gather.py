@@ -180,3 +180,138 @@ def test_results_missing_values(tmp_path):
     folder = run_folder(tmp_path)
     (folder / "spec" / "values.csv").unlink()
     assert gather.main(["results", str(tmp_path / "results.csv"), str(folder), "--run", "x"]) == 1
+
+
+# ground-return sweep, one sim folder a corner and step
+
+def point_folder(root, corner, step, case="met", table=True, printed=None):
+    spec = root / f"{corner}_lgnd_{step}" / "ground_return" / "spec"
+    spec.mkdir(parents=True)
+    place = lambda name: (CASES / name).read_text().replace("tt lgnd=10p", f"{corner} lgnd={printed or step}")
+    (spec / "values.csv").write_text(place(f"sweep_{case}_values.csv"))
+    if table:
+        (spec / "table.md").write_text(place(f"sweep_{case}_table.md"))
+    return spec.parent
+
+
+def sweep(root, points, reverse=False):
+    folders = [point_folder(root, corner, step, case) for corner, step, case in points]
+    lines, _ = gather.gather(folders[::-1] if reverse else folders)
+    return gather.sweep_limit(lines, "lgnd")
+
+
+@pytest.mark.parametrize("text, value", [
+    ("0", 0.0), ("10p", 1e-11), ("0.5n", 5e-10), ("1e-11", 1e-11), ("200P", 2e-10), ("2meg", 2e6), ("3m", 3e-3),
+])
+def test_spice_number(text, value):
+    assert gather.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "p", "ten", "10 p", "1e-11x", "10pf", "--1"])
+def test_garbled_spice_number(text):
+    with pytest.raises(gather.GatherError):
+        gather.spice_number(text)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sweep_limit(tmp_path, reverse):
+    # 10p sorts before 5p as text, which would give a limit of 0
+    points = [(corner, step, "missed" if corner == "fast_cold" and step in ("10p", "20p") else "met")
+              for corner in ("tt", "fast_cold") for step in ("0", "5p", "10p", "20p")]
+    corners, failures, limit = sweep(tmp_path, points, reverse)
+    for step, failed in failures:
+        print(f"  {step:>4}: {[(corner, line['row'], line['value']) for corner, line in failed]}")
+    assert limit == "5p"
+    assert sorted(corners) == ["fast_cold", "tt"]
+    assert [step for step, _ in failures] == ["0", "5p", "10p", "20p"]
+    step, failed = failures[2]
+    assert [(corner, line["row"], line["value"]) for corner, line in failed] == [
+        ("fast_cold", "ground_return_k", "0.4343"), ("fast_cold", "ground_return_mu", "0.8477")]
+
+
+def test_sweep_value_as_signoff_prints_it(tmp_path):
+    folders = [point_folder(tmp_path, "tt", "0", printed="0.0"), point_folder(tmp_path, "tt", "10p", printed="1e-11")]
+    lines, _ = gather.gather(folders)
+    _, failures, limit = gather.sweep_limit(lines, "lgnd")
+    assert [step for step, _ in failures] == ["0", "10p"] and limit == "10p"
+
+
+def test_sweep_stops_at_first_failure(tmp_path):
+    points = [("tt", step, "met") for step in ("0", "5p", "10p")]
+    points += [("slow_hot", "0", "met"), ("slow_hot", "5p", "missed"), ("slow_hot", "10p", "met")]
+    _, failures, limit = sweep(tmp_path, points)
+    print(f"  limit {limit}")
+    assert limit == "0"
+
+
+def test_sweep_all_met_and_none_met(tmp_path):
+    _, _, limit = sweep(tmp_path / "all", [(corner, step, "met") for corner in ("tt", "slow_cold")
+                                           for step in ("0", "50p", "200p")])
+    assert limit == "200p"
+    _, failures, limit = sweep(tmp_path / "none", [("tt", "0", "missed"), ("tt", "10p", "met")])
+    assert limit is None and len(failures[0][1]) == 2
+
+
+def test_sweep_unmeasured_point_fails(tmp_path):
+    folders = [point_folder(tmp_path, "tt", "0"), point_folder(tmp_path, "tt", "10p", "empty"),
+               point_folder(tmp_path, "tt", "20p")]
+    lines, _ = gather.gather(folders)
+    _, failures, limit = gather.sweep_limit(lines, "lgnd")
+    print(f"  limit {limit}, at 10p: {[line['status'] for _, line in failures[1][1]]}")
+    assert limit == "0"
+    assert [line["status"] for _, line in failures[1][1]] == ["not measured", "not measured"]
+
+
+def test_sweep_point_without_verdict_fails(tmp_path):
+    folders = [point_folder(tmp_path, "tt", "0"), point_folder(tmp_path, "tt", "10p", table=False)]
+    lines, unjudged = gather.gather(folders)
+    _, _, limit = gather.sweep_limit(lines, "lgnd")
+    assert unjudged == ["tt_lgnd_10p/ground_return"]
+    assert limit == "0"
+
+
+@pytest.mark.parametrize("change, reason", [
+    ("missing", "was not run at fast_cold"),
+    ("renamed", "signoff ran it at"),
+    ("unnamed", "is not named"),
+    ("twice", "same lgnd"),
+])
+def test_broken_sweep(tmp_path, change, reason):
+    folders = [point_folder(tmp_path, corner, step) for corner in ("tt", "fast_cold") for step in ("0", "10p")]
+    if change == "missing":
+        folders.pop()
+    elif change == "renamed":
+        folders[1].parent.rename(tmp_path / "tt_lgnd_20p")
+        folders[1] = tmp_path / "tt_lgnd_20p" / "ground_return"
+    elif change == "unnamed":
+        folders[0].parent.rename(tmp_path / "tt_0")
+        folders[0] = tmp_path / "tt_0" / "ground_return"
+    else:
+        folders += [point_folder(tmp_path, corner, "1e-11") for corner in ("tt", "fast_cold")]
+    lines, _ = gather.gather(folders)
+    with pytest.raises(gather.GatherError) as error:
+        gather.sweep_limit(lines, "lgnd")
+    print(f"  {change}: {error.value}")
+    assert reason in str(error.value)
+
+
+def test_written_sweep(tmp_path, capsys):
+    folders = [point_folder(tmp_path, corner, step, "missed" if (corner, step) == ("fast_cold", "20p") else "met")
+               for corner in ("tt", "fast_cold") for step in ("0", "10p", "20p")]
+    output = tmp_path / "ground_return.csv"
+    arguments = ["sweep", str(output), "lgnd", *map(str, folders), "--generator", "make ground-return"]
+    assert gather.main(arguments) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    comments, lines = read_csv(output)
+    assert comments[0] == "# generated by make ground-return"
+    assert len(lines) == 12 and list(lines[0]) == gather.COLUMNS
+    assert "largest lgnd met at every corner: 10p (the next step, 20p, fails at fast_cold)" in printed
+
+
+def test_failed_sweep_writes_nothing(tmp_path, capsys):
+    folders = [point_folder(tmp_path, "tt", "0"), point_folder(tmp_path, "fast_cold", "10p")]
+    output = tmp_path / "ground_return.csv"
+    assert gather.main(["sweep", str(output), "lgnd", *map(str, folders), "--generator", "make ground-return"]) == 1
+    assert not output.exists()
+    assert "was not run" in capsys.readouterr().err
