@@ -99,8 +99,9 @@ $(GROUND_DIR)/%/ground_return.log: FORCE
 layout:
 	$(KLAYOUT) -r layout/lna_core.py
 
-layout-picture: layout
+layout-picture: setup layout
 	$(KLAYOUT) -r layout/picture.py
+	$(PYTHON) layout/picture_names.py
 
 clean:
 	rm -rf build .pytest_cache
