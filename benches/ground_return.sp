@@ -1,7 +1,8 @@
 bablna S-parameters with one shared ground return, 0.1 to 30 GHz
 .include ../ip/lna.sp
 
-* common ground inductance and its series loss, 1 ohm per nH
+* common ground inductance and its series loss, 1 ohm per nH. The loss is
+* floored at 1 uohm for the zero step, where ngspice would warn and substitute its own
 .param lgnd=100p
 .param rgnd={max(lgnd*1e9, 1e-6)}
 
