@@ -211,7 +211,7 @@ def source_of(entry):
 
 
 def corner_results(lines):
-    """One line a row and corner: the worst value, and the mean and sigma of mismatch samples."""
+    """One line a row and corner: the worst value, the mean and sigma of mismatch samples, and signoff's verdict."""
     groups = {}
     for line in lines:
         if line["row"]:
@@ -220,14 +220,10 @@ def corner_results(lines):
     # Pick each corner's worst by the limit's side
     results = []
     for (row, corner), group in groups.items():
-        low, high = limit_bounds(group[0]["limit"])
+        low, _ = limit_bounds(group[0]["limit"])
         values = [float(line["value"]) for line in group]
         worst = min(values) if low is not None else max(values)
         place = group[values.index(worst)]["where"]
-        met = (low is None or worst >= low) and (high is None or worst <= high)
-        status = "met" if met else "missed"
-        if "stretch" in group[0]["status"]:
-            status += " (stretch)"
         sampled = len(group) > 1
         results.append({
             "row": row, "corner": corner, "limit": group[0]["limit"], "unit": group[0]["unit"],
@@ -235,7 +231,7 @@ def corner_results(lines):
             "samples": len(group) if sampled else "",
             "mean": f"{sum(values) / len(values):.4g}" if sampled else "",
             "sigma": f"{statistics.stdev(values):.4g}" if sampled else "",
-            "status": status, "source": source_of(group[0]), "about": group[0]["about"]})
+            "status": group[0]["status"], "source": source_of(group[0]), "about": group[0]["about"]})
     return results
 
 
@@ -245,7 +241,7 @@ def write_results(path, results, folder, run):
         f"run: {run}",
         f"read from: {folder}",
         "worst is the least value under a lower limit and the greatest under an upper one; "
-        "mean and sigma are over the mismatch samples of that corner",
+        "mean and sigma are over the mismatch samples of that corner; status is signoff's verdict on the row over every corner",
     ]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -155,9 +155,10 @@ def test_known_results(tmp_path):
     assert worst["s11", "slow_hot"]["worst"] == "-9.5" and worst["s11", "tt"]["worst"] == "-12"
     tt = worst["s21_mismatch", "tt"]
     assert (tt["worst"], tt["worst_at"], tt["samples"], tt["status"]) == ("12.5", "tt sample 3", "3", "missed")
+    assert worst["s11", "tt"]["status"] == "met"
     assert float(tt["mean"]) == pytest.approx(14.5) and float(tt["sigma"]) == pytest.approx(1.8028, rel=1e-3)
     hot = worst["s21_mismatch", "slow_hot"]
-    assert (hot["worst"], hot["status"], float(hot["mean"])) == ("13", "met", 14.0)
+    assert (hot["worst"], hot["status"], float(hot["mean"])) == ("13", "missed", 14.0)
     assert worst["iip3", "tt"]["worst"] == "-20" and worst["iip3", "slow_hot"]["worst"] == "-19"
     assert worst["model_agreement", "tt"]["worst"] == "0.4"
 
