@@ -30,6 +30,8 @@ def run_sparams(arguments):
         "s21_min_db": sparams.s21_min_db(network),
         "k_min": sparams.k_min(network),
         "mu_min": sparams.mu_min(network),
+        "s21_1ghz_db": sparams.s21_at_db(network, 1e9),
+        "s21_2g4_db": sparams.s21_at_db(network, 2.4e9),
     }
 
 
@@ -54,7 +56,7 @@ def parse(argv):
     parser = argparse.ArgumentParser(prog="python3 -m bablna.post")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("sparams", help="S11, S21, K and mu from sparams.raw")
+    command = commands.add_parser("sparams", help="S11, S21, K, mu and out-of-band S21 from sparams.raw")
     command.add_argument("--raw", help="raw file (default $SIGNOFF_DIR/sparams.raw)")
     command.add_argument("--z0", type=float, default=50.0, help="port impedance in ohm")
     command.set_defaults(run=run_sparams)

@@ -77,6 +77,21 @@ def s21_min_db(network, band=SIGNAL_BAND):
     return float(np.min(in_band(network, db(network.s[:, 1, 0]), band)))
 
 
+def s21_at_db(network, at):
+    frequency = network.f
+
+    # Refuse a frequency that the sweep does not reach, since np.interp would hold the end value
+    if frequency.size == 0 or at < frequency[0] * (1 - EDGE_TOLERANCE) or at > frequency[-1] * (1 + EDGE_TOLERANCE):
+        span = f"{frequency[0]:g} to {frequency[-1]:g} Hz" if frequency.size else "no points"
+        raise ValueError(f"{at:g} Hz is outside the sweep ({span})")
+
+    # Interpolate in dB between the neighbouring points
+    value = float(np.interp(at, frequency, db(network.s[:, 1, 0])))
+    if not np.isfinite(value):
+        raise ValueError(f"S21 at {at:g} Hz is {value}")
+    return value
+
+
 def k_min(network, band=STABILITY_BAND):
     return float(np.min(in_band(network, network.stability, band)))
 

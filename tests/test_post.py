@@ -24,11 +24,15 @@ def test_sparams_figures(spice):
     result = post("sparams", folder=spice("active_sp.sp"))
     assert result.returncode == 0
     values = figures(result)
-    assert list(values) == ["s11_max_db", "s21_min_db", "k_min", "mu_min"]
+    assert list(values) == ["s11_max_db", "s21_min_db", "k_min", "mu_min", "s21_1ghz_db", "s21_2g4_db"]
     assert values["s11_max_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-3)
     assert values["s21_min_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
     assert values["k_min"] == pytest.approx(0.6531, abs=1e-4)
     assert values["mu_min"] == pytest.approx(0.7692, abs=1e-4)
+
+    # S21 is 2 and S12 0.2, so the out-of-band figures read the forward port
+    assert values["s21_1ghz_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
+    assert values["s21_2g4_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
 
 
 def test_sparams_missing_file(tmp_path):

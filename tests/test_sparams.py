@@ -35,6 +35,10 @@ def test_attenuator(spice):
     assert k == pytest.approx(2.125, abs=0.01)
     assert np.allclose(nw.s[:, 0, 1], 0.5) and np.allclose(nw.s[:, 1, 0], 0.5)
 
+    # the datasheet's out-of-band points, both on the 100 MHz grid
+    for at in (1e9, 2.4e9):
+        assert sparams.s21_at_db(nw, at) == pytest.approx(20 * math.log10(0.5), abs=0.01)
+
 
 def test_active_two_port(spice):
     nw = sparams.read_network(spice("active_sp.sp") / "sparams.raw")
@@ -132,3 +136,49 @@ def test_nan_in_band(figure):
     with pytest.raises(ValueError, match="NaN"):
         getattr(sparams, figure)(nw, band=(0.1e9, 30e9))
     print(f"  {figure}: NaN inside the band raises")
+
+
+def shunt_c_db(frequency, capacitance=3.1831e-12):
+    # S21 = 2 / (2 + jwCZ0) between matched ports
+    x = 2 * np.pi * frequency * capacitance * 50
+    return 10 * math.log10(4 / (4 + x ** 2))
+
+
+def test_s21_at_on_and_between_points(spice):
+    folder = spice("shunt_c_sp.sp")
+    nw = sparams.read_network(folder / "coarse.raw")
+    at_1ghz = sparams.s21_at_db(nw, 1e9)
+    at_2g4 = sparams.s21_at_db(nw, 2.4e9)
+
+    # 1 GHz is a point of the 0.5 GHz grid, 2.4 GHz lies between 2 and 2.5 GHz
+    between = shunt_c_db(2e9) + 0.8 * (shunt_c_db(2.5e9) - shunt_c_db(2e9))
+    print(f"  shunt C: {at_1ghz:.4f} dB at 1 GHz (hand {shunt_c_db(1e9):.4f}), "
+          f"{at_2g4:.4f} dB at 2.4 GHz (interpolated by hand {between:.4f}, exact {shunt_c_db(2.4e9):.4f})")
+    assert at_1ghz == pytest.approx(shunt_c_db(1e9), abs=0.005)
+    assert at_2g4 == pytest.approx(between, abs=0.005)
+    assert at_2g4 == pytest.approx(shunt_c_db(2.4e9), abs=0.05)
+
+
+def test_s21_at_reads_the_forward_gain():
+    # S21 falls 10 dB a GHz and S12 stays at +20 dB, so a swapped port or a lost square shows
+    frequencies = [0.5e9, 1e9, 2e9, 3e9]
+    nw = network(frequencies, s11=0.1, s21=10 ** (np.array([-2, -7, -17, -27]) / 20), s12=10.0)
+    at_1ghz = sparams.s21_at_db(nw, 1e9)
+    at_2g4 = sparams.s21_at_db(nw, 2.4e9)
+    print(f"  S21 {at_1ghz:.3f} dB at 1 GHz, {at_2g4:.3f} dB at 2.4 GHz")
+    assert at_1ghz == pytest.approx(-7, abs=1e-9)
+    assert at_2g4 == pytest.approx(-21, abs=1e-9)
+
+
+@pytest.mark.parametrize("at", [1e9, 2.4e9, 11e9])
+def test_s21_at_outside_the_sweep(spice, at):
+    nw = sparams.read_network(spice("shunt_c_sp.sp") / "high.raw")
+    with pytest.raises(ValueError, match="outside the sweep"):
+        sparams.s21_at_db(nw, at)
+    print(f"  {at:g} Hz against a 3 to 10 GHz sweep raises")
+
+
+def test_s21_at_zero_gain():
+    nw = network([0.5e9, 1e9, 3e9], s11=0.1, s21=[0.5, 0.0, 0.5])
+    with pytest.raises(ValueError, match="at 1e\\+09 Hz is -inf"):
+        sparams.s21_at_db(nw, 1e9)
