@@ -59,11 +59,12 @@ sim: layout
 signoff: setup layout
 	signoff run signoff/lna_core.toml; core=$$?; signoff run $(CONFIG); amplifier=$$?; exit $$((core > amplifier ? core : amplifier))
 
-# one line a row and corner from the last make signoff, for the datasheet
+# one line a row and corner, and one a printed figure and corner, from the last make signoff, for the datasheet
 RUN ?= signoff run of signoff/bablna.toml and signoff/lna_core.toml, extracted core
 results:
 	$(PYTHON) -m bablna.gather results doc/results.csv build/signoff/bablna --run "$(RUN)"
 	$(PYTHON) -m bablna.gather results doc/results_core.csv build/signoff/lna_core --run "$(RUN)"
+	$(PYTHON) -m bablna.gather figures doc/figures.csv build/signoff/bablna --config $(CONFIG) --run "$(RUN)"
 
 plots: setup
 	$(PYTHON) -m bablna.plots

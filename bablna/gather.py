@@ -25,14 +25,21 @@ class GatherError(Exception):
     pass
 
 
+def read_config(config):
+    """The [[bench]], [[spec]] and [[corner]] entries of a configuration, after those of the files it includes."""
+    path = Path(config)
+    try:
+        with path.open("rb") as file:
+            table = tomllib.load(file)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise GatherError(f"{path}: {error}") from None
+    merged = read_config(ROOT / table["include"]) if "include" in table else {"bench": [], "spec": [], "corner": []}
+    return {key: entries + table.get(key, []) for key, entries in merged.items()}
+
+
 def bench_names(config):
     """Names of the [[bench]] entries of a configuration and of the files it includes."""
-    with Path(config).open("rb") as file:
-        table = tomllib.load(file)
-    names = []
-    if "include" in table:
-        names += bench_names(ROOT / table["include"])
-    return names + [bench["name"] for bench in table.get("bench", [])]
+    return [bench["name"] for bench in read_config(config)["bench"]]
 
 
 def read_values(path):
@@ -252,6 +259,200 @@ def write_results(path, results, folder, run):
         writer.writerows(results)
 
 
+FIGURE_COLUMNS = ["bench", "figure", "corner", "at", "value", "samples", "least", "greatest", "mean", "sigma",
+                  "rows", "source"]
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+SAMPLE_FOLDER = re.compile(r"(.*?)_?sample_(\d+)$")
+
+
+def printed_figures(path):
+    """Each figure that a run's log prints as 'name = number', with its values as printed, in print order."""
+    if not path.is_file():
+        raise GatherError(f"{path}: missing")
+    figures = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise GatherError(f"{path}:{number}: {match[1]} = {match[2]!r} is no number") from None
+        if not math.isfinite(value):
+            raise GatherError(f"{path}:{number}: {match[1]} = {match[2]!r} is no finite number")
+        figures.setdefault(match[1], []).append((value, match[2]))
+    return figures
+
+
+def run_place(name, corners, keys):
+    """Corner, settings and sample of a run folder named as signoff names them (tt, tt_sample_3, tt_cac_22p)."""
+    rest, sample = name, None
+    match = SAMPLE_FOLDER.fullmatch(name)
+    if match:
+        rest, sample = match[1], int(match[2])
+    corner = max((corner for corner in corners if rest == corner or rest.startswith(f"{corner}_")),
+                 key=len, default=None)
+    if corner is None:
+        raise GatherError(f"run folder {name}: no corner of the configuration")
+
+    # Split the rest into the settings that the rows' at tables name
+    settings = []
+    rest = rest[len(corner) + 1:]
+    while rest:
+        key = max((key for key in keys if rest.startswith(f"{key}_")), key=len, default=None)
+        if key is None:
+            raise GatherError(f"run folder {name}: {rest!r} names no setting of the configuration")
+        rest = rest[len(key) + 1:]
+        ends = [rest.find(f"_{other}_") for other in keys]
+        end = min((end for end in ends if end > 0), default=len(rest))
+        settings.append(f"{key}={rest[:end]}")
+        rest = rest[end + 1:]
+    return corner, " ".join(settings), sample
+
+
+def where_of(corner, at, sample):
+    return " ".join(part for part in (corner, at, f"sample {sample}" if sample else "") if part)
+
+
+def read_runs(folder, config):
+    """Every figure that every run of a sign-off run printed, by bench, figure and run."""
+    corners = [corner["name"] for corner in config["corner"]]
+    keys = sorted({key for row in config["spec"] for key in row.get("at", {})} | {"temp", "vdd"})
+    runs = []
+    for bench in config["bench"]:
+        bench_folder = folder / "spec" / bench["name"]
+        names = sorted(path.name for path in bench_folder.iterdir() if path.is_dir()) if bench_folder.is_dir() else []
+        if not names:
+            raise GatherError(f"{bench_folder}: no runs")
+        for name in names:
+            corner, at, sample = run_place(name, corners, keys)
+            figures = printed_figures(bench_folder / name / "run.log")
+            if "post" in bench:
+                for figure, values in printed_figures(bench_folder / name / "post.log").items():
+                    figures.setdefault(figure, []).extend(values)
+            runs.append({"bench": bench["name"], "corner": corner, "at": at, "sample": sample,
+                         "where": where_of(corner, at, sample), "figures": figures})
+
+    # Keep the configuration's corner order, then settings and samples
+    runs.sort(key=lambda run: (corners.index(run["corner"]), run["at"], run["sample"] or 0))
+    return runs
+
+
+def check_rows(runs, lines, config, source):
+    """Check that each value in values.csv is among those its run printed, so both readings agree."""
+    figures = {row["name"]: row["figure"].partition(".") for row in config["spec"]}
+    printed = {(run["bench"], run["where"]): run["figures"] for run in runs}
+    for line in lines:
+        if not line["row"] or line["row"] not in figures:
+            continue
+        bench, _, figure = figures[line["row"]]
+        if not any(run["bench"] == bench for run in runs):
+            continue
+        if (bench, line["where"]) not in printed:
+            raise GatherError(f"{source}: values.csv has {line['row']} at {line['where']}, "
+                              f"but spec/{bench} has no run there")
+        values = printed[bench, line["where"]].get(figure, [])
+        if not any(math.isclose(float(line["value"]), value, rel_tol=1e-4, abs_tol=1e-12) for value, _ in values):
+            printed_text = " ".join(text for _, text in values) or "nothing"
+            raise GatherError(f"{source}: {line['row']} is {line['value']} at {line['where']} in values.csv, "
+                              f"but spec/{bench} printed {figure} = {printed_text} there")
+
+
+def figure_sources(lines, config):
+    """Sources of the measured rows, by figure (BENCH.NAME) and by bench."""
+    figures = {row["name"]: row["figure"] for row in config["spec"]}
+    sources = {}
+    for line in lines:
+        figure = figures.get(line["row"])
+        if figure is None:
+            continue
+        for key in (figure, figure.partition(".")[0]):
+            sources.setdefault(key, set()).add(source_of(line))
+    return sources
+
+
+def pick_source(sources, figure, bench):
+    # A row's own source first, then the bench's, where a model among its rows makes every figure the model's
+    for found in (sources.get(f"{bench}.{figure}"), sources.get(bench)):
+        if found and len(found) == 1:
+            return next(iter(found))
+        if found and "model" in found:
+            return "model"
+    raise GatherError(f"{bench}.{figure}: no measured row of bench {bench} gives its source")
+
+
+def figure_results(runs, lines, config):
+    """One line a printed figure, corner and setting: the plain run's value and the mismatch samples' spread."""
+    sources = figure_sources(lines, config)
+    rows = collections.defaultdict(list)
+    for row in config["spec"]:
+        rows[row["figure"]].append(row["name"])
+    groups = {}
+    for run in runs:
+        for figure, values in run["figures"].items():
+            group = groups.setdefault((run["bench"], figure, run["corner"], run["at"]), {"plain": None, "samples": []})
+            if run["sample"] is None:
+                group["plain"] = values
+            else:
+                group["samples"].append(values)
+
+    results = []
+    for (bench, figure, corner, at), group in groups.items():
+        plain, samples = group["plain"], group["samples"]
+        spread = [entry for values in samples for entry in values]
+        single = bool(samples) and all(len(values) == 1 for values in samples)
+        numbers = [value for value, _ in spread]
+        results.append({
+            "bench": bench, "figure": figure, "corner": corner, "at": at,
+            "value": " ".join(text for _, text in plain) if plain else "",
+            "samples": len(samples) if samples else "",
+            "least": min(spread)[1] if spread else "",
+            "greatest": max(spread)[1] if spread else "",
+            "mean": f"{statistics.fmean(numbers):.5g}" if single else "",
+            "sigma": f"{statistics.stdev(numbers):.4g}" if single and len(numbers) > 1 else "",
+            "rows": " ".join(rows.get(f"{bench}.{figure}", [])),
+            "source": pick_source(sources, figure, bench)})
+
+    # Order by bench and corner as configured, figures as first printed
+    benches = [bench["name"] for bench in config["bench"]]
+    corners = [corner["name"] for corner in config["corner"]]
+    first = {}
+    for run in runs:
+        for figure in run["figures"]:
+            first.setdefault((run["bench"], figure), len(first))
+    results.sort(key=lambda line: (benches.index(line["bench"]), first[line["bench"], line["figure"]],
+                                   corners.index(line["corner"]), line["at"]))
+    return results
+
+
+def gather_figures(folder, config_path):
+    folder = Path(folder)
+    config = read_config(config_path)
+    lines = join(read_values(folder / "spec" / "values.csv"), read_table(folder / "spec" / "table.md"), folder)
+    runs = read_runs(folder, config)
+    check_rows(runs, lines, config, folder)
+    return figure_results(runs, lines, config)
+
+
+def write_figures(path, results, folder, run):
+    comments = [
+        "generated by make results from the run.log and post.log of every run of a sign-off run",
+        f"run: {run}",
+        f"read from: {folder}",
+        "value is what the run without mismatch printed, each value when it printed the figure more than once; "
+        "samples, least and greatest are over the mismatch samples at that corner, and mean and sigma where "
+        "each sample printed one value; rows names the rows that judge the figure, and a blank marks one "
+        "that only the datasheet reads",
+    ]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as file:
+        file.writelines(f"# {comment}\n" for comment in comments)
+        writer = csv.DictWriter(file, FIGURE_COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(results)
+
+
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -345,6 +546,12 @@ def main(argv=None):
     command.add_argument("csv")
     command.add_argument("folder", help="the run's folder, which holds spec/values.csv and spec/table.md")
     command.add_argument("--run", required=True, help="the run's name, for the table's header")
+    command = commands.add_parser("figures", help="every figure that a sign-off run printed, "
+                                  "one line a figure, corner and setting")
+    command.add_argument("csv")
+    command.add_argument("folder", help="the run's folder, which holds spec/values.csv and spec/BENCH/RUN/")
+    command.add_argument("--config", required=True, help="the configuration that the run judged")
+    command.add_argument("--run", required=True, help="the run's name, for the table's header")
     command = commands.add_parser("sweep", help="gather one sim folder a point (.../CORNER_PARAMETER_VALUE/BENCH) "
                                   "into one CSV and print the largest value met at every corner")
     command.add_argument("csv")
@@ -370,6 +577,18 @@ def main(argv=None):
         for line in results:
             if not line["status"].startswith("met"):
                 print(f"  {line['row']} at {line['corner']}: {line['status']}, {line['worst']} {line['unit']}")
+        return 0
+
+    if arguments.command == "figures":
+        try:
+            results = gather_figures(arguments.folder, arguments.config)
+        except GatherError as error:
+            print(f"gather: {error}", file=sys.stderr)
+            return 1
+        write_figures(arguments.csv, results, arguments.folder, arguments.run)
+        unjudged = sorted({f"{line['bench']}.{line['figure']}" for line in results if not line["rows"]})
+        print(f"{len(results)} lines written to {arguments.csv}")
+        print(f"  {len(unjudged)} figures that no row judges: {' '.join(unjudged)}")
         return 0
 
     try:
