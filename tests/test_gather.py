@@ -177,6 +177,39 @@ def test_results_unknown_limit(tmp_path, limit):
     assert not output.exists()
 
 
+
+@pytest.mark.parametrize("limit, bounds", [
+    ("at most -7", (None, -7.0)),
+    ("at least 13", (13.0, None)),
+    ("at least -30, at most -24.5", (-30.0, -24.5)),
+])
+def test_limit_bounds(limit, bounds):
+    assert gather.limit_bounds(limit) == bounds
+
+
+@pytest.mark.parametrize("limit", ["at least -30, at most x", "at most -24.5, at least -30", "at least -30,"])
+def test_garbled_two_sided_limit(limit):
+    with pytest.raises(gather.GatherError):
+        gather.limit_bounds(limit)
+
+
+@pytest.mark.parametrize("values, worst", [
+    (["-29.0", "-24.8", "-27.0"], "-24.8"),
+    (["-29.9", "-25.0", "-27.0"], "-29.9"),
+    (["-27.0", "-31.0", "-24.6"], "-31"),
+])
+@pytest.mark.parametrize("order", ["as listed", "reversed"])
+def test_two_sided_worst(values, worst, order):
+    # -30 to -24.5 dBm: the worst sample has the least room to its nearer bound
+    values = values if order == "as listed" else values[::-1]
+    lines = [{"row": "input_p1db", "where": f"tt sample {number}", "value": value, "unit": "dBm",
+              "netlist": "layout", "limit": "at least -30, at most -24.5", "status": "met",
+              "about": "Input 1 dB compression (transistors)"} for number, value in enumerate(values, 1)]
+    (result,) = gather.corner_results(lines)
+    print(f"  {order} {values}: worst {result['worst']} at {result['worst_at']}")
+    assert result["worst"] == worst
+    assert result["worst_at"] == f"tt sample {values.index(next(v for v in values if float(v) == float(worst))) + 1}"
+
 def test_results_missing_values(tmp_path):
     folder = run_folder(tmp_path)
     (folder / "spec" / "values.csv").unlink()
