@@ -18,8 +18,14 @@ the extracted core (``build/signoff/bablna/spec/values.csv`` of that run),
 except the overdrive figures, which come from ``signoff sim
 signoff/bablna.toml overdrive`` of the same day after the rated input moved
 to -24.5 dBm, also on the extracted core. The area comes from ``signoff run
-signoff/lna_core.toml`` of that day, and the curves from ``make plots`` on
-the first run. The corners are:
+signoff/lna_core.toml`` of that day. The S21 at 1 and 2.4 GHz and the curves
+come from a later ``signoff run signoff/bablna.toml`` of the same day, also on
+the extracted core. ``make results`` gathers that run into
+``doc/results.csv``, one line a row and corner, and ``doc/figures.csv``,
+which holds every figure that a testbench printed at every corner, with the
+mean and sigma over the mismatch samples. The latter also holds the figures
+that no row judges, such as the S21 below the band, the -40 dBm IIP3 and each
+tone's compression point. The corners are:
 
 .. list-table::
    :header-rows: 1
@@ -73,6 +79,18 @@ Electrical characteristics
      - 16.2
      - 15.4
      - 19.3
+   * - S21 at 2.4 GHz, below the band (dB)
+     -
+     - 17.0
+     - 16.0
+     - 15.2
+     - 18.2
+   * - S21 at 1 GHz, below the band (dB)
+     -
+     - 4.4
+     - 3.1
+     - 2.2
+     - 6.1
    * - Noise figure, worst from 3 to 10 GHz (dB)
      - at most 5.5
      - 3.65
@@ -330,9 +348,18 @@ S21 and S11 at the four corners, with the limits dotted and the band shaded.
 Noise figure at the four corners, from ``.noise`` with the source resistor at
 290 K.
 
+``make plots`` draws both from the last sign-off run. Where the model's run
+has left its files (``model_sparams.raw`` and ``model_noise.raw`` in
+``build/signoff/bablna/spec/model/CORNER/``), the model's curves are drawn
+dashed in the colour of their corner. Until the model is built, the plots
+hold the transistor curves alone and ``make plots`` says so.
+
 Note that the amplifier keeps gain below the band. S21 is 14 to 16 dB at 100
 to 300 MHz, where C_dec no longer grounds L1, and falls to a notch near
-1 GHz, where L1 resonates with C_dec. A band filter ahead of the LNA must
+1 GHz, where L1 resonates with C_dec. At 2.4 GHz S21 is already 15.2 to
+18.2 dB. The 1 GHz point lies at the bottom of the notch, so it moves with
+the notch. Over the mismatch samples its sigma is 0.8 to 0.9 dB, and at
+slow_hot it spreads from 0.0 to 3.3 dB. A band filter ahead of the LNA must
 provide any rejection that your receiver needs there.
 
 Operating point at tt

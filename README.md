@@ -65,7 +65,7 @@ make test       # the measurement code's tests on small ngspice decks
 
 `make signoff` took 12 minutes on 8 cores on a fresh clone, most of it in the overdrive testbench on the extracted core.
 
-Other targets: `make layout` draws the core into `build/gds/lna_core.gds` and prints the resistance of its current-carrying paths, `make layout-picture` redraws `doc/img/lna_core_layout.png`, `make sizing` prints the first-stage sizing and the Friis noise budget, `make sim BENCH=noise CORNER=slow_hot` runs one testbench at one corner, `make plots` draws the datasheet curves from the last sign-off run, and `make crossings` runs every testbench through `signoff sim` at the thirteen crossings of the operating ranges and gathers signoff's figures and verdicts into `doc/crossings.csv`. It runs two simulations at once (`JOBS=4` runs four), and with four it took 23 minutes on the extracted core.
+Other targets: `make layout` draws the core into `build/gds/lna_core.gds` and prints the resistance of its current-carrying paths, `make layout-picture` redraws `doc/img/lna_core_layout.png`, `make sizing` prints the first-stage sizing and the Friis noise budget, `make sim BENCH=noise CORNER=slow_hot` runs one testbench at one corner, `make plots` draws the datasheet curves from the last sign-off run, `make results` gathers that run into `doc/results.csv` (one line a row and corner) and `doc/figures.csv` (every figure that a testbench printed, at every corner), and `make crossings` runs every testbench through `signoff sim` at the thirteen crossings of the operating ranges and gathers signoff's figures and verdicts into `doc/crossings.csv`. It runs two simulations at once (`JOBS=4` runs four), and with four it took 23 minutes on the extracted core.
 
 To use the amplifier in your own deck, include `ip/lna.sp` and instantiate `lna rf_in rf_out iref vcc vss`. Do not name the ground net gnd, because ngspice takes a node of that name as node 0 in every subcircuit and any return impedance you give it is lost. Load the kit's corner libraries and the r3_cmc OSDI model that rppd needs.
 
@@ -76,7 +76,7 @@ To use the amplifier in your own deck, include `ip/lna.sp` and instantiate `lna 
 | ip/ | one subcircuit a file: coil model, top level, core, first stage, second stage, follower, bias |
 | layout/ | the KLayout script that draws the core from the kit's PCells, and the one that draws its picture |
 | benches/ | ngspice testbenches: sparams, noise, startup, power, twotone, overdrive, function |
-| bablna/ | Python: sizing, ngspice raw reader, S-parameter, noise-figure, two-tone, overdrive and tone-gain measurement, plots, crossing table |
+| bablna/ | Python: sizing, ngspice raw reader, S-parameter, noise-figure, two-tone, overdrive and tone-gain measurement, plots, tables of signoff's figures |
 | tests/ | pytest tests, their decks in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the amplifier and of the drawn core, and the pending list |
 | crossings/ | the corners of passives against transistors, which include the configuration |
