@@ -1,6 +1,6 @@
 * bablna follower
 
-.subckt follower c2 rf_out e3 vcc vss
+.subckt follower c2 rf_out b3 e3 vcc vss
 
 * AC coupling from Q2's collector, so Q2's collector can sit low for Vce headroom
 * while the follower keeps its own operating point. 1.95 pF against about 80 fF at b3.

@@ -9,6 +9,6 @@
 * probe one name in the schematic and in the extracted layout.
 xs1 b1 c1 vcc vss stage1
 xs2 c1 b2 c2 e2a e2b vss stage2
-xfo c2 rf_out e3 vcc vss follower
+xfo c2 rf_out b3 e3 vcc vss follower
 xbi iref bias1 b2 na nb neb neb2 vcc vss bias
 .ends lna_core

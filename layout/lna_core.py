@@ -538,6 +538,14 @@ rect("TM1", couta.top[2] - 1.0, mid - 10.0, coutb.top[0] + 1.0, mid + 10.0)
 rect("M5", couta.bottom[2] - 0.1, couta.bottom[1], coutb.bottom[0] + 0.1, coutb.bottom[3])
 label("M5", "rf_out", coutb.bottom[2] - 0.6, mid - 5.0, coutb.bottom[2], mid + 5.0)
 
+# Name the inner nets that the model testbench probes, so they keep their names
+# when a layout slip breaks the match with the schematic
+net_name("M3", "c1", (c1_bridge[0] + c1_bridge[2]) / 2, (c1_bridge[1] + c1_bridge[3]) / 2)
+net_name("M4", "b2", (b2_cc2[0] + b2_cc2[2]) / 2, (b2_cc2[1] + b2_cc2[3]) / 2)
+net_name("M1", "b3", (b3_stack[0] + b3_stack[2]) / 2, (b3_stack[1] + b3_stack[3]) / 2)
+net_name("M2", "e3", (e3_stack[0] + e3_stack[2]) / 2, (e3_stack[1] + e3_stack[3]) / 2)
+net_name("M3", "nb", rf2_top[0] + 0.4, (nb_y[0] + nb_y[1]) / 2)
+
 # Take iref from xrs and xrc to the left edge, above both legs
 iref_y = max(u.top[3] for u in rbb_units + [rs]) + 1.0
 for pin in (rs.top, rc_top):
