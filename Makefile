@@ -42,7 +42,7 @@ GROUND_CORNERS := tt slow_cold slow_hot fast_cold
 GROUND_STEPS := 0 5p 10p 15p 20p 30p 50p 100p 200p
 GROUND_RUNS = $(foreach corner,$(GROUND_CORNERS),$(foreach step,$(GROUND_STEPS),$(GROUND_DIR)/$(corner)_lgnd_$(step)/ground_return))
 
-.PHONY: setup sizing test sim signoff results plots crossings crossing-runs ground-return ground-return-runs layout layout-picture clean FORCE
+.PHONY: setup sizing test sim signoff results plots crossings crossing-runs ground-return ground-return-runs layout layout-picture model clean FORCE
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -99,6 +99,12 @@ $(GROUND_DIR)/%/ground_return.log: FORCE
 
 layout:
 	$(KLAYOUT) -r layout/lna_core.py
+
+model: build/bablna.osdi
+
+build/bablna.osdi: model/bablna.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 layout-picture: setup layout
 	$(KLAYOUT) -r layout/picture.py

@@ -1,0 +1,423 @@
+"""Macromodel testbench: fit from the extracted core, then the model's figures"""
+
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import modelfit, noise, overdrive, twotone
+from .modelfit import FitError
+from .modelrun import GROUPS, ModelError, deck_node, prepare, run_deck
+from .rawfile import RawFileError
+from .spice import ROOT
+
+FIT_BAND = (2e9, 14e9)
+SIGNAL_BAND = (3e9, 10e9)
+CHECK_HZ = 6e9
+SPACINGS_HZ = (10e6, 100e6)
+TONE_DBM = -40.0
+SOURCE_OHM = 50.0
+
+# Largest rms misfit of each fit, relative to the quantity fitted, before it counts as undecided
+MISFIT = {"coil": 0.02, "ladder": 0.02, "stage1": 0.03, "stage2": 0.03, "follower": 0.02,
+          "output": 0.02, "feed": 0.02, "mirror node": 1e-4, "stage1 nonlinearity": 0.01,
+          "stage2 nonlinearity": 0.01, "follower junction": 0.01}
+
+FIT_OUTPUTS = ("fit_op.raw", "fit_ac.raw", "fit_low.raw", "fit_iref_op.raw", "fit_iref_ac.raw",
+               "fit_vdd_op.raw", "fit_vdd_ac.raw", "fit_noise.raw")
+
+
+def log(message):
+    print(f"model: {message}", flush=True)
+
+
+class Probe:
+    """Node voltages against vss and currents of one plot of the fit deck."""
+
+    def __init__(self, plot):
+        self.plot = plot
+        self.vss = plot["v(vss)"]
+
+    def v(self, level, net):
+        return self.plot[f"v({deck_node(level, net)})"] - self.vss
+
+    def absolute(self, node):
+        return self.plot[f"v({node})"]
+
+    def i(self, name):
+        return self.plot[f"i({name})"]
+
+    def group(self, name):
+        return self.plot[f"i(v_{name})"]
+
+    def coil(self, name):
+        return self.plot[f"i(l.xlna.{name}.lcore)"]
+
+
+def check(name, rms):
+    if not math.isfinite(rms) or rms > MISFIT[name]:
+        raise FitError(f"the {name} fit is undecided: rms misfit {rms:.3g} against {MISFIT[name]:g}")
+
+
+def positive(values, names, what):
+    for name in names:
+        if not values[name] > 0:
+            raise FitError(f"the {what} fit gives {name} = {values[name]:.4g}, not positive")
+
+
+def single(probe, name):
+    return float(np.real(probe.group(name))[0])
+
+
+def fit(raws):
+    """Every parameter of the model, and a report of the fit, from the fit deck's runs."""
+    params, report = {}, {}
+    op = Probe(raws["fit_op.raw"].plots[0])
+
+    # Operating point: currents through the copies of the drawn resistors
+    ic1 = single(op, "rl1")
+    ib1 = float(np.real(op.coil("xl2"))[0])
+    ic2 = float(np.real(op.coil("xl3"))[0])
+    ib2 = -single(op, "rf2")
+    iq3 = single(op, "rpd")
+    ib3 = -single(op, "rb3")
+    for name, value in (("Ic1", ic1), ("Ib1", ib1), ("Ic2", ic2), ("Ib2", ib2), ("Iq3", iq3), ("Ib3", ib3)):
+        if not value > 0:
+            raise FitError(f"{name} at the operating point is {value:.4g} A, not positive")
+    params.update(ic1=ic1, beta1=ic1 / ib1, ic2=ic2, beta2=ic2 / ib2, iq3=iq3, beta3=iq3 / ib3 - 1)
+    report.update(ic1_ma=1e3 * ic1, ic2_ma=1e3 * ic2, iq3_ma=1e3 * iq3)
+
+    # Resistances as seen by a small signal at 10 MHz, far below any pole of theirs
+    low = Probe(raws["fit_low.raw"].plots[0])
+
+    def resistance(name):
+        level, first, second, _ = GROUPS[name]
+        drop = low.v(level, first)[0] - low.v(level, second)[0]
+        return float(np.real(drop / low.group(name)[0]))
+
+    for name in ("rl1", "rf2", "rb3", "rpd", "rs3", "rl3", "rdamp"):
+        params[name] = resistance(name)
+    params["re2"] = 1 / (1 / resistance("re2a") + 1 / resistance("re2b"))
+    positive(params, ("rl1", "rf2", "rb3", "rpd", "rs3", "rl3", "rdamp", "re2"), "resistor")
+
+    # Small signal across the fit band
+    ac = Probe(raws["fit_ac.raw"].plots[0])
+    frequency = np.real(ac.plot["frequency"])
+    band = (frequency >= FIT_BAND[0] * 0.999) & (frequency <= FIT_BAND[1] * 1.001)
+    if np.count_nonzero(band) < 8:
+        raise FitError("the fit band holds fewer than 8 frequencies")
+    w = 2 * np.pi * frequency[band]
+
+    def node(level, net):
+        return ac.v(level, net)[band]
+
+    def group(name):
+        return ac.group(name)[band]
+
+    for name in ("cc2", "cc3", "cout", "cl3", "cvcc", "cdamp", "cf"):
+        level, first, second, _ = GROUPS[name]
+        values, _ = modelfit.fit_capacitance(w, node(level, first) - node(level, second), group(name))
+        params[name] = values["c"]
+    positive(params, ("cc2", "cc3", "cout", "cl3", "cvcc", "cdamp"), "capacitor")
+    cf = params.pop("cf")
+
+    # Ladder: the coils by their own impedance, C1 and the bias node by their currents
+    rf_in, bias1, b1 = node("top", "rf_in"), node("core", "bias1"), node("core", "b1")
+    il1, il2, il3 = ac.coil("xl1")[band], ac.coil("xl2")[band], ac.coil("xl3")[band]
+    params["l1"], rms = modelfit.fit_coil(frequency[band], (rf_in - bias1) / il1)
+    check("coil", rms)
+    params["l2"], rms = modelfit.fit_coil(frequency[band], (rf_in - b1) / il2)
+    check("coil", rms)
+    vccl3, nl3 = node("top", "vcc_l3"), node("top", "nl3")
+    params["l3"], rms = modelfit.fit_coil(frequency[band], (vccl3 - nl3) / il3)
+    check("coil", rms)
+    source = (1 - ac.absolute("p1")[band]) / SOURCE_OHM
+    values, rms = modelfit.fit_capacitance(w, rf_in, source - il1 - il2, "cpad")
+    check("ladder", rms)
+    params.update(values)
+    values, rms = modelfit.fit_shunt(w, bias1, il1, ("gbias1", "cdec"))
+    check("ladder", rms)
+    params.update(values)
+    positive(params, ("l1", "l2", "l3", "cpad", "gbias1", "cdec"), "ladder")
+
+    # Supply feed of the testbench, which the supply node returns to
+    values, rms = modelfit.fit_feed(w, ac.absolute("vcc")[band], -ac.i("lsup")[band])
+    check("feed", rms)
+    params.update(values)
+    positive(params, ("rfeed", "lfeed"), "feed")
+
+    # Stage 1 in its CF loop, from the b1 admittance and v(c1)/v(b1) together
+    c1, b2, vcc = node("core", "c1"), node("core", "b2"), node("core", "vcc")
+    values, rms = modelfit.fit_stage1(w, b1, c1, b2, vcc, il2, group("rl1"), group("cc2"),
+                                      params["beta1"], {})
+    check("stage1", rms)
+    positive(values, ("rb1", "cpi1", "cbc", "gm1", "cl"), "stage 1")
+    params.update(values)
+    report.update(stage1_misfit=rms)
+
+    # Stage 2 behind CC2, with its emitter node and L3 load
+    e2 = (node("core", "e2a") + node("core", "e2b")) / 2
+    c2 = node("core", "c2")
+    values, rms = modelfit.fit_stage2(w, b2, e2, c2, group("cc2"), group("rf2"),
+                                      group("re2a") + group("re2b"), group("rs3"), group("cc3"),
+                                      params["beta2"])
+    check("stage2", rms)
+    positive(values, ("rb2", "cpi2", "cmu2", "cb2", "gm2", "cc2x"), "stage 2")
+    params.update(values)
+    report.update(stage2_misfit=rms)
+
+    # Follower and the output node
+    b3, e3, out = node("core", "b3"), node("core", "e3"), node("core", "rf_out")
+    values, rms = modelfit.fit_follower(w, b3, e3, vcc, group("cc3"), group("rb3"), group("rpd"),
+                                        group("cout"), params["beta3"])
+    check("follower", rms)
+    positive(values, ("cpi3", "cmu3", "cb3", "ge3", "ce3"), "follower")
+    params.update(values)
+    values, rms = modelfit.fit_capacitance(w, out, group("cout") - out / SOURCE_OHM, "co")
+    check("output", rms)
+    positive(values, ("co",), "output")
+    params.update(values)
+
+    # Mirror node behind R_f2, at the 10 and 100 MHz tone spacings
+    spot = [int(np.argmin(np.abs(np.real(low.plot["frequency"]) - f))) for f in SPACINGS_HZ]
+    w_low = 2 * np.pi * np.real(low.plot["frequency"])[spot]
+    impedance = (low.v("core", "nb") / low.group("rf2"))[spot]
+    values, rms = modelfit.fit_bias_node(w_low, impedance)
+    check("mirror node", rms)
+    positive(values, ("rnb", "lnb"), "mirror node")
+    params.update(values)
+
+    # Isothermal nonlinearity of both stages from the iref steps
+    steps = [(Probe(o), Probe(a)) for o, a in zip(raws["fit_iref_op.raw"].plots, raws["fit_iref_ac.raw"].plots)]
+    currents1, slopes1, currents2, slopes2 = [], [], [], []
+    for step_op, step_ac in steps:
+        w_step = 2 * np.pi * float(np.real(step_ac.plot["frequency"][0]))
+        vb1, vc1 = step_ac.v("core", "b1")[0], step_ac.v("core", "c1")[0]
+        inner = vb1 / (1 + params["rb1"] * (params["gm1"] / params["beta1"] + 1j * w_step * params["cpi1"]))
+        collector = (step_ac.group("rl1")[0] - step_ac.group("cc2")[0]
+                     - 1j * w_step * (params["cl"] * vc1 + params["cbc"] * (vc1 - vb1)))
+        currents1.append(single(step_op, "rl1"))
+        slopes1.append(float(np.real(collector / inner)))
+        vbe2 = step_ac.v("core", "b2")[0] - (step_ac.v("core", "e2a")[0] + step_ac.v("core", "e2b")[0]) / 2
+        collector2 = -(step_ac.group("rs3")[0] + step_ac.group("cc3")[0])
+        currents2.append(float(np.real(step_op.coil("xl3"))[0]))
+        slopes2.append(float(np.real(collector2 / vbe2)))
+    a1, a2, a3, rms = modelfit.polynomial_terms(currents1, slopes1, ic1)
+    check("stage1 nonlinearity", rms)
+    params.update(k2_1=a2 / a1, k3_1=a3 / a1)
+    report.update(stage1_a1=a1, stage1_a2=a2, stage1_a3=a3)
+    a1, a2, a3, rms = modelfit.polynomial_terms(currents2, slopes2, ic2)
+    check("stage2 nonlinearity", rms)
+    params.update(k2_2=a2 / a1, k3_2=a3 / a1)
+    report.update(stage2_a1=a1, stage2_a2=a2, stage2_a3=a3)
+
+    # Emitter resistances inside the two transconductors, for their thermal noise
+    params["rser1"] = max(modelfit.fit_junction(currents1, slopes1)[0]["rser"], 0.0)
+    params["rser2"] = max(modelfit.fit_junction(currents2, slopes2)[0]["rser"], 0.0)
+
+    # Follower junction from the supply steps
+    currents3, slopes3 = [], []
+    for o, a in zip(raws["fit_vdd_op.raw"].plots, raws["fit_vdd_ac.raw"].plots):
+        step_op, step_ac = Probe(o), Probe(a)
+        vbe3 = step_ac.v("core", "b3")[0] - step_ac.v("core", "e3")[0]
+        currents3.append(single(step_op, "rpd"))
+        slopes3.append(float(np.real((step_ac.group("rpd")[0] + step_ac.group("cout")[0]) / vbe3)))
+    values, rms = modelfit.fit_junction(currents3, slopes3)
+    check("follower junction", rms)
+    params["nvt3"] = values["nvt"]
+    # Series resistance that gives the band's emitter transconductance at Iq3
+    params["rser3"] = 1 / params["ge3"] - params["nvt3"] / iq3
+    report.update(rser3_steps=values["rser"])
+    positive(params, ("nvt3", "rser3"), "follower junction")
+
+    # Series C and R of section 2.1, equations (2a) and (2b)
+    gain = params["gm1"] * params["rl1"]
+    miller = (1 + gain) * params["cbc"]
+    load = params["cl"] + stage2_load(params)
+    report.update(cf_ff=1e15 * cf, ceq_ff=1e15 * (params["cpi1"] + miller),
+                  req_ohm=params["rl1"] / (1 + gain) * (1 + load / params["cbc"])
+                  * (miller / (params["cpi1"] + miller)) ** 2,
+                  cl_total_ff=1e15 * load)
+    params.pop("ge3")
+    return params, report
+
+
+def stage2_load(params, frequency=CHECK_HZ):
+    """Capacitance that CC2 and stage 2's input add at c1, as the model holds them."""
+    w = 2 * np.pi * frequency
+    y2 = 1j * w * (params["cb2"] + params["cpi2"] + params["cmu2"])
+    y = 1 / (1 / (1j * w * params["cc2"]) + 1 / y2)
+    return float(np.imag(y) / w)
+
+
+def model_card(params):
+    order = sorted(params)
+    lines = [".model bablna_fit bablna"]
+    lines += [f"+ {name}={params[name]:.9g}" for name in order]
+    return "\n".join(lines) + "\n"
+
+
+def compile_model(folder):
+    """Compile the committed Verilog-A into the run folder, so no stale build runs."""
+    if shutil.which("openvaf") is None:
+        raise ModelError("openvaf is not on PATH")
+    target = Path(folder) / "bablna.osdi"
+    result = subprocess.run(["openvaf", str(ROOT / "model" / "bablna.va"), "-o", str(target)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise ModelError(f"openvaf failed: {(result.stdout + result.stderr)[-1500:]}")
+    return target
+
+
+def s_parameters(plot):
+    frequency = np.real(plot["frequency"])
+    s11 = 2 * plot["v(p1)"] - 1
+    s21 = 2 * (plot["v(rf_out)"] - plot["v(vss)"])
+    return frequency, s11, s21
+
+
+def db(values):
+    return 20 * np.log10(np.abs(values))
+
+
+def at(frequency, values, target):
+    index = np.nonzero(np.isclose(frequency, target, rtol=1e-9))[0]
+    if index.size != 1:
+        raise FitError(f"{target / 1e9:g} GHz is not on the sweep")
+    return values[index[0]]
+
+
+def in_band(frequency, values, band=SIGNAL_BAND):
+    mask = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if np.count_nonzero(mask) < 2:
+        raise FitError("the sweep does not cover 3 to 10 GHz")
+    return values[mask]
+
+
+def coherent_iip3(time_s, voltage, f1, f2, vemf, skip):
+    """IIP3 from a record that is a settling skip and then whole common periods."""
+    period = twotone.common_period(f1, f2)
+    time_s = np.asarray(np.real(time_s), dtype=float)
+    periods = (time_s[-1] - time_s[0] - skip) / period
+    if periods < 1 - 1e-6 or abs(periods - round(periods)) > 1e-6:
+        raise FitError(f"the record after {skip * 1e9:g} ns of settling is {periods:.4f} common "
+                       f"periods of {period * 1e9:g} ns, not a whole number")
+    return twotone.measure(time_s, voltage, f1, f2, vemf, skip=skip)
+
+
+def emf(pin_dbm):
+    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (pin_dbm / 10))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bablna.model")
+    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    started = time.monotonic()
+    try:
+        figures = run(arguments)
+    except (ModelError, FitError, RawFileError, ValueError, KeyError, OSError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model: error: {name} is {value}", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    log(f"done in {time.monotonic() - started:.0f} s")
+    return 0
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ModelError(f"{name} is not set; run this through signoff, which sets it")
+    return value
+
+
+def run(arguments):
+    folder = Path(arguments.folder or environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist_path = environment("SIGNOFF_NETLIST")
+    temp = float(environment("SIGNOFF_TEMP"))
+    log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, run folder {folder}")
+
+    # Block simulations of the extracted core
+    prepare(folder, header, netlist_path, temp)
+    raws = run_deck(folder, "fit_core.sp", FIT_OUTPUTS, marked=FIT_OUTPUTS[:7])
+    params, report = fit(raws)
+    log("fitted " + ", ".join(f"{name} {params[name]:.4g}" for name in sorted(params)))
+    (folder / "model.spice").write_text(model_card(params))
+    compile_model(folder)
+
+    # The model's small signal and noise against the transistors'
+    small = run_deck(folder, "model_small.sp", ("model_ac.raw", "model_noise.raw"))
+    f_model, s11_model, s21_model = s_parameters(small["model_ac.raw"].plots[0])
+    core_ac = raws["fit_ac.raw"].plots[0]
+    f_core, s11_core, s21_core = s_parameters(core_ac)
+    if not np.allclose(f_model, f_core):
+        raise FitError("the model and the core were swept at different frequencies")
+    s21_error = np.abs(db(s21_model) - db(s21_core))
+    s11_error = np.abs(db(s11_model) - db(s11_core))
+    nf_f_core, nf_core = noise.noise_figure(raws["fit_noise.raw"])
+    nf_f_model, nf_model = noise.noise_figure(small["model_noise.raw"])
+    nf_error = abs(noise.nf_at_db(nf_f_model, nf_model, CHECK_HZ) - noise.nf_at_db(nf_f_core, nf_core, CHECK_HZ))
+
+    # Two tones on the extracted core and on the model
+    core_tones = run_deck(folder, "twotone_core.sp", ("twotone_core.raw",), marked=("twotone_core.raw",))
+    plot = core_tones["twotone_core.raw"].plots[0]
+    core_iip3 = coherent_iip3(plot["time"], plot["v(vout)"], 5.35e9, 5.45e9, emf(TONE_DBM), 5e-9)
+    tones = run_deck(folder, "model_twotone.sp", ("model_twotone_10m.raw", "model_twotone_100m.raw"))
+    plot = tones["model_twotone_10m.raw"].plots[0]
+    model_iip3 = coherent_iip3(plot["time"], plot["v(vout)"], 5.40e9, 5.41e9, emf(TONE_DBM), 20e-9)
+    plot = tones["model_twotone_100m.raw"].plots[0]
+    model_iip3_wide = coherent_iip3(plot["time"], plot["v(vout)"], 5.35e9, 5.45e9, emf(TONE_DBM), 5e-9)
+
+    # Gain compression at the overdrive testbench's first step
+    names = [f"model_tone_{tone}_{level}.raw" for tone in ("3g", "6g", "10g") for level in ("-40", "-30.5")]
+    single_tones = run_deck(folder, "model_tone.sp", names)
+    compression = {}
+    for tone, frequency in (("3g", 3e9), ("6g", 6e9), ("10g", 10e9)):
+        gains = []
+        for level in (-40, -30.5):
+            plot = single_tones[f"model_tone_{tone}_{level:g}.raw"].plots[0]
+            gains.append(overdrive.tone_gain_db(plot["time"], plot["v(vout)"], frequency, level))
+        compression[tone] = gains[0] - gains[1]
+
+    figures = {
+        "iip3_dbm": model_iip3.iip3_dbm,
+        "iip3_100mhz_dbm": model_iip3_wide.iip3_dbm,
+        "iip3_transistors_dbm": core_iip3.iip3_dbm,
+        "iip3_error_db": abs(model_iip3_wide.iip3_dbm - core_iip3.iip3_dbm),
+        "s21_model_db": float(db(at(f_model, s21_model, CHECK_HZ))),
+        "s21_transistors_db": float(db(at(f_core, s21_core, CHECK_HZ))),
+        "s21_error_db": float(at(f_model, s21_error, CHECK_HZ)),
+        "s21_error_max_db": float(np.max(in_band(f_model, s21_error))),
+        "s11_error_max_db": float(np.max(in_band(f_model, s11_error))),
+        "nf_model_db": noise.nf_at_db(nf_f_model, nf_model, CHECK_HZ),
+        "nf_transistors_db": noise.nf_at_db(nf_f_core, nf_core, CHECK_HZ),
+        "nf_error_db": nf_error,
+        "compression_3ghz_db": compression["3g"],
+        "compression_6ghz_db": compression["6g"],
+        "compression_10ghz_db": compression["10g"],
+        "gm1_ms": 1e3 * params["gm1"],
+        "cpi1_ff": 1e15 * params["cpi1"],
+        "cbc_ff": 1e15 * params["cbc"],
+        "cl_ff": 1e15 * params["cl"],
+        "cl_total_ff": report["cl_total_ff"],
+        "ceq_ff": report["ceq_ff"],
+        "req_ohm": report["req_ohm"],
+        "iq3_ma": report["iq3_ma"],
+    }
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(main())
