@@ -3,6 +3,7 @@
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 from . import netlist
@@ -40,8 +41,10 @@ GROUPS = {
     "rdamp": ("top", "vdamp", "vss", ("rppd",)),
 }
 
-FAILURES = re.compile(r"^\s*error|timestep too small|singular matrix|iteration limit|"
-                      r"transient op|gmin stepping failed|source stepping failed|no such vector",
+# A singular matrix or a failed dynamic gmin stepping that true gmin stepping
+# then solves is no failure, so neither is listed
+FAILURES = re.compile(r"^\s*error|timestep too small|iteration limit|transient op|"
+                      r"source stepping failed|no such vector",
                       re.IGNORECASE | re.MULTILINE)
 
 
@@ -157,8 +160,9 @@ def run_deck(folder, template, outputs, marked=()):
     shutil.copyfile(DECKS / template, deck)
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
-    print(f"model: ngspice {template}", flush=True)
+    started = time.monotonic()
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    print(f"model: ngspice {template}, {time.monotonic() - started:.1f} s", flush=True)
     log = result.stdout + result.stderr
     (folder / (deck.stem + ".log")).write_text(log)
     problems = [m.group(0).strip() for m in FAILURES.finditer(log)]

@@ -29,7 +29,9 @@ xlna rf_in rf_out iref vcc vss lna
 * copies of the core's resistors and capacitors across their own voltages
 .include replicas.spice
 
-.option method=gear reltol=1e-5
+* 1 Tohm from every node to ground spares the operating point a long gmin
+* stepping on the bias resistor chain, which took most of the run at slow_hot
+.option method=gear reltol=1e-5 rshunt=1e12
 .control
 set num_threads=1
 op

@@ -28,7 +28,9 @@ xlna rf_in rf_out iref vcc vss lna
 
 * As the twotone testbench: a tight reltol keeps the IM3 clear of the
 * numerical floor, and 5 ns of settling precede one 20 ns common period.
-.option method=gear reltol=1e-5
+* 1 Tohm from every node to ground spares the operating point a long gmin
+* stepping on the bias resistor chain, which took most of the run at slow_hot
+.option method=gear reltol=1e-5 rshunt=1e12
 .control
 set num_threads=1
 save none
