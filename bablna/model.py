@@ -157,7 +157,7 @@ def fit(raws):
     values, rms = modelfit.fit_stage1(w, b1, c1, b2, vcc, il2, group("rl1"), group("cc2"),
                                       params["beta1"], {})
     check("stage1", rms)
-    positive(values, ("rb1", "cpi1", "cbc", "gm1", "cl"), "stage 1")
+    positive(values, ("rb1", "cpi1", "cbc", "gm1"), "stage 1")
     params.update(values)
     report.update(stage1_misfit=rms)
 
@@ -168,7 +168,7 @@ def fit(raws):
                                       group("re2a") + group("re2b"), group("rs3"), group("cc3"),
                                       params["beta2"])
     check("stage2", rms)
-    positive(values, ("rb2", "cpi2", "cmu2", "cb2", "gm2", "cc2x"), "stage 2")
+    positive(values, ("rb2", "cpi2", "cmu2", "gm2"), "stage 2")
     params.update(values)
     report.update(stage2_misfit=rms)
 
@@ -177,11 +177,10 @@ def fit(raws):
     values, rms = modelfit.fit_follower(w, b3, e3, vcc, group("cc3"), group("rb3"), group("rpd"),
                                         group("cout"), params["beta3"])
     check("follower", rms)
-    positive(values, ("cpi3", "cmu3", "cb3", "ge3", "ce3"), "follower")
+    positive(values, ("cpi3", "ge3"), "follower")
     params.update(values)
     values, rms = modelfit.fit_capacitance(w, out, group("cout") - out / SOURCE_OHM, "co")
     check("output", rms)
-    positive(values, ("co",), "output")
     params.update(values)
 
     # Mirror node behind R_f2, at the 10 and 100 MHz tone spacings

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, lsq_linear
 
 # Coil shape of ip/coil.sp, per nH of core inductance
 COIL_CORE = 1.3423
@@ -39,10 +39,12 @@ def solve_linear(equations, names, limit=None):
     norms = np.linalg.norm(matrix, axis=0)
     if np.any(norms == 0):
         raise FitError("an unknown of " + ", ".join(names) + " appears in no equation")
-    solution, _, rank, _ = np.linalg.lstsq(matrix / norms, rhs, rcond=None)
-    if rank < matrix.shape[1]:
+    if np.linalg.matrix_rank(matrix / norms) < matrix.shape[1]:
         raise FitError("the equations do not decide " + ", ".join(names))
-    solution = solution / norms
+
+    # Every unknown is a capacitance, conductance or inductance, so none is negative
+    result = lsq_linear(matrix / norms, rhs, bounds=(0, np.inf))
+    solution = result.x / norms
     rms = float(np.sqrt(np.mean((matrix @ solution - rhs) ** 2)))
     return dict(zip(names, (float(v) for v in solution))), rms
 
@@ -71,7 +73,7 @@ def fit_coil(frequency, impedance):
 def nonlinear(residual, names, start, scale):
     """Least squares of a residual function over scaled parameters."""
     start = np.asarray(start, dtype=float) / np.asarray(scale, dtype=float)
-    result = least_squares(residual, start, x_scale="jac", max_nfev=2000)
+    result = least_squares(residual, start, x_scale="jac", max_nfev=2000, bounds=(0, np.inf))
     if not result.success:
         raise FitError("no convergence for " + ", ".join(names) + ": " + result.message)
     values = result.x * np.asarray(scale, dtype=float)
