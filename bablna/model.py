@@ -154,8 +154,7 @@ def fit(raws):
 
     # Stage 1 in its CF loop, from the b1 admittance and v(c1)/v(b1) together
     c1, b2, vcc = node("core", "c1"), node("core", "b2"), node("core", "vcc")
-    values, rms = modelfit.fit_stage1(w, b1, c1, b2, vcc, il2, group("rl1"), group("cc2"),
-                                      params["beta1"], {})
+    values, rms = modelfit.fit_stage1(w, b1, c1, il2, group("rl1"), group("cc2"), params["beta1"])
     check("stage1", rms)
     positive(values, ("rb1", "cpi1", "cbc", "gm1"), "stage 1")
     params.update(values)

@@ -86,7 +86,7 @@ def stacked(*parts):
     return np.concatenate([joined.real, joined.imag])
 
 
-def fit_stage1(w, vb1, vc1, vb2, vcc, il2, irl1, icc2, beta, start):
+def fit_stage1(w, vb1, vc1, il2, irl1, icc2, beta):
     """First stage inside its CF loop, from the b1 admittance and v(c1)/v(b1) together.
 
     The model: rb1 from b1 to b1i, Cpi1 and the transconductor gm1 at b1i with
@@ -107,7 +107,7 @@ def fit_stage1(w, vb1, vc1, vb2, vcc, il2, irl1, icc2, beta, start):
 
     names = ("rb1", "cpi1", "cbc", "gm1", "cl")
     scale = np.array([1.0, 1e-13, 1e-13, 1e-2, 1e-14])
-    return nonlinear(residual, names, [start.get(n, s) for n, s in zip(names, (5, 8e-14, 1.3e-13, 3e-2, 3e-14))], scale)
+    return nonlinear(residual, names, [5, 8e-14, 1.3e-13, 3e-2, 3e-14], scale)
 
 
 def fit_stage2(w, vb2, ve2, vc2, icc2, irf2, ire2, irs3, icc3, beta):
@@ -193,17 +193,18 @@ def fit_bias_node(w, impedance):
 def polynomial_terms(current, slope, at):
     """First three Taylor terms of i(v) from samples of di/dv against i, about i = at.
 
-    di/dv is taken as a cubic in i; then a1 = g, a2 = g g' / 2 and
-    a3 = g (g g'' + g'^2) / 6, with ' the derivative by i.
+    di/dv is taken as a quartic in i; then a1 = g, a2 = g g' / 2 and
+    a3 = g (g g'' + g'^2) / 6, with ' the derivative by i. A cubic in i reads a3
+    up to 15 % off for a plain cubic i(v) over a +-8 mV span.
     """
     current = np.asarray(current, dtype=float)
     slope = np.asarray(slope, dtype=float)
-    if current.size < 5 or current.size != slope.size:
-        raise FitError("the nonlinearity needs at least five bias points")
+    if current.size < 6 or current.size != slope.size:
+        raise FitError("the nonlinearity needs at least six bias points")
     if not current.min() < at < current.max():
         raise FitError(f"the bias points do not surround the operating current {at:g} A")
     x = (current - at) / at
-    coefficients = np.polynomial.polynomial.polyfit(x, slope, 3)
+    coefficients = np.polynomial.polynomial.polyfit(x, slope, 4)
     g, g1, g2 = coefficients[0], coefficients[1] / at, 2 * coefficients[2] / at ** 2
     residual = np.polynomial.polynomial.polyval(x, coefficients) - slope
     return g, g * g1 / 2, g * (g * g2 + g1 * g1) / 6, float(np.sqrt(np.mean(residual ** 2)) / abs(g))

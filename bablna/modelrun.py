@@ -150,14 +150,14 @@ def write_spiceinit(folder):
 # A run folder must hold no file named like one of ip/, because ngspice looks
 # for an .include in the working folder first (a deck named bias.sp there
 # would stand in for ip/bias.sp).
-def run_deck(folder, template, outputs, marked=()):
+def run_deck(folder, template, outputs, marked=(), source=DECKS):
     """Copy a deck template into the folder, run it, and return its raw files by name.
 
     Each raw file named in marked must hold the marker node of the extracted core.
     """
     folder = Path(folder)
     deck = folder / template
-    shutil.copyfile(DECKS / template, deck)
+    shutil.copyfile(Path(source) / template, deck)
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
     started = time.monotonic()

@@ -3,17 +3,14 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// Mathematical modelling of the LC-ladder and capacitive shunt-shunt feedback
-// LNA topology (Weststrate and Sinha) gives the structure: the ladder of
-// section 2.1, the Miller-fed first stage of sections 2.1 and 2.2, the
-// inductively loaded second stage of section 2.3 and the noise of section 4.1.
-// The follower and the supply are as drawn. Every value comes from the fit.
-
 module bablna(rf_in, rf_out, vss);
 inout rf_in, rf_out, vss;
 electrical rf_in, rf_out, vss;
 electrical bias1, b1, b1i, c1, b2, b2i, nb, nbl, e2, c2, nl3, vccl3, vcc, vfeed, vdamp, b3, e3, e3j;
 electrical l1n1, l1n2, l1n3, l2n1, l2n2, l2n3, l3n1, l3n2, l3n3;
+
+// Sections below are those of "Mathematical modelling of the LC-ladder and
+// capacitive shunt-shunt feedback LNA topology" (Weststrate and Sinha).
 
 // ladder, section 2.1: C1, L1 to the decoupled bias1, L2 to the first base
 parameter real cpad = 170f from [0:inf);
@@ -131,8 +128,9 @@ analog begin
     I(l2rskin2) <+ V(l2rskin2) / (`COIL_SKIN2_R * lcore2 / 1n)
         + white_noise(kt4 / (`COIL_SKIN2_R * lcore2 / 1n), "l2");
 
-    // First stage. The base resistance carries the thermal noise of rb1 and of
-    // the emitter resistance that the transconductor holds, equation (15).
+    // First stage, with the noise of section 4.1: thermal noise of rb1 and of the
+    // emitter resistance inside the transconductor, equation (15), and the base
+    // and collector shot noise, equation (16)
     I(b1, b1i) <+ V(b1, b1i) / rb1 + white_noise(kt4 * (rb1 + rser1) / (rb1 * rb1), "q1_rb");
     v1 = V(b1i, vss);
     i1 = gm1 * (v1 + k2_1 * v1 * v1 + k3_1 * v1 * v1 * v1);
