@@ -1,0 +1,288 @@
+"""Macromodel fit and figure tests"""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from bablna import model, modelfit, modelrun, netlist
+from bablna.modelfit import FitError
+from bablna.modelrun import ModelError
+from bablna.rawfile import MissingVectorError, read_raw
+from conftest import CASES, ROOT, run_deck
+
+FREQUENCY = np.linspace(2e9, 14e9, 25)
+W = 2 * np.pi * FREQUENCY
+
+# A first stage with its pole near 2.6 GHz and its zero near 39 GHz
+STAGE1 = dict(rb1=6.5, cpi1=76e-15, cbc=130e-15, gm1=0.032, cl=40e-15)
+RL1 = 250.0
+CC2 = 1.95e-12
+BETA1 = 800.0
+
+
+def stage1_data(p):
+    """Node voltages and currents of the first stage as the fit deck measures them.
+
+    b1 is driven at 1 V; the supply moves by a tenth of c1 and b2 follows c1 at 0.9.
+    """
+    jw = 1j * W
+    y = p["gm1"] / BETA1 + jw * p["cpi1"]
+    vb1 = np.ones_like(W, dtype=complex)
+    inner = vb1 / (1 + p["rb1"] * y)
+    vc1 = (jw * p["cbc"] * vb1 - p["gm1"] * inner) / (0.9 / RL1 + jw * (p["cl"] + p["cbc"] + 0.1 * CC2))
+    irl1 = (0.1 * vc1 - vc1) / RL1
+    icc2 = jw * CC2 * (vc1 - 0.9 * vc1)
+    il2 = y * inner + jw * p["cbc"] * (vb1 - vc1)
+    return vb1, vc1, il2, irl1, icc2
+
+
+def pole_and_zero(p):
+    return ((0.9 / RL1) / (2 * np.pi * (p["cl"] + p["cbc"] + 0.1 * CC2)),
+            p["gm1"] / (2 * np.pi * p["cbc"]))
+
+
+def test_stage1_network_recovered():
+    values, rms = modelfit.fit_stage1(W, *stage1_data(STAGE1), BETA1)
+    pole, zero = pole_and_zero(STAGE1)
+    fitted_pole, fitted_zero = pole_and_zero(values)
+    print(f"  pole {pole / 1e9:.3f} GHz, fitted {fitted_pole / 1e9:.3f}; zero {zero / 1e9:.2f} GHz, "
+          f"fitted {fitted_zero / 1e9:.2f}; rms misfit {rms:.2e}")
+    for name, value in STAGE1.items():
+        print(f"  {name}: {value:.4g}, fitted {values[name]:.4g}")
+        assert values[name] == pytest.approx(value, rel=0.01)
+    assert fitted_pole == pytest.approx(pole, rel=0.01)
+    assert fitted_zero == pytest.approx(zero, rel=0.01)
+    assert rms < 1e-6
+
+
+def test_stage1_tells_feedback_from_load():
+    # Twice the feedback capacitance and half the load must come out as such
+    other = dict(STAGE1, cbc=2 * STAGE1["cbc"], cl=STAGE1["cl"] / 2)
+    values, _ = modelfit.fit_stage1(W, *stage1_data(other), BETA1)
+    assert values["cbc"] == pytest.approx(other["cbc"], rel=0.01)
+    assert values["cl"] == pytest.approx(other["cl"], rel=0.01)
+
+
+def test_misfit_of_wrong_data_is_undecided():
+    # A stage whose collector current has the wrong sign cannot be fitted
+    vb1, vc1, il2, irl1, icc2 = stage1_data(STAGE1)
+    values, rms = modelfit.fit_stage1(W, vb1, -vc1, il2, -irl1, icc2, BETA1)
+    print(f"  rms misfit {rms:.3f}")
+    with pytest.raises(FitError, match="undecided"):
+        model.check("stage1", rms)
+
+
+def test_coil_inductance_recovered():
+    impedance = modelfit.coil_impedance(FREQUENCY, 0.8e-9)
+    inductance, rms = modelfit.fit_coil(FREQUENCY, impedance)
+    assert inductance == pytest.approx(0.8e-9, rel=1e-6)
+    assert rms < 1e-9
+
+    # A coil of the wrong Q must show as misfit
+    _, rms = modelfit.fit_coil(FREQUENCY, impedance + 5.0)
+    with pytest.raises(FitError):
+        model.check("coil", rms)
+
+
+def test_coil_has_q_of_five():
+    impedance = modelfit.coil_impedance(np.array([3e9, 5.5e9, 10e9]), 1e-9)
+    quality = impedance.imag / impedance.real
+    print(f"  Q at 3, 5.5, 10 GHz: {np.round(quality, 2)}")
+    assert np.all(np.abs(quality - 5) < 0.5)
+
+
+def test_mirror_node_recovered_at_two_frequencies():
+    w = 2 * np.pi * np.array([10e6, 100e6])
+    r, l, c, g = 400.0, 22e-6, 0.4e-12, 2e-4
+    impedance = 1 / (1 / (r + 1j * w * l) + 1j * w * c + g)
+    values, rms = modelfit.fit_bias_node(w, impedance)
+    print(f"  {values}, rms {rms:.2e}")
+    assert rms < 1e-6
+    for name, value in (("rnb", r), ("lnb", l), ("cnb", c), ("gnb", g)):
+        assert values[name] == pytest.approx(value, rel=1e-3)
+
+
+@pytest.mark.parametrize("a3", [5.0, -5.0])
+def test_known_cubic_recovered(a3):
+    # i = i0 + a1 v + a2 v^2 + a3 v^3, sampled as di/dv against i at seven bias points
+    i0, a1, a2 = 1e-3, 0.04, 0.5
+    v = np.linspace(-0.008, 0.008, 7)
+    current = i0 + a1 * v + a2 * v ** 2 + a3 * v ** 3
+    slope = a1 + 2 * a2 * v + 3 * a3 * v ** 2
+    b1, b2, b3, rms = modelfit.polynomial_terms(current, slope, i0)
+    print(f"  a1 {b1:.5g} a2 {b2:.5g} a3 {b3:.5g} (want {a1}, {a2}, {a3}), rms {rms:.1e}")
+    assert b1 == pytest.approx(a1, rel=0.01)
+    assert b2 == pytest.approx(a2, rel=0.01)
+    assert b3 == pytest.approx(a3, rel=0.01)
+
+
+def test_exponential_terms_recovered():
+    # An ideal junction gives a1 = I/VT, a2 = I/(2 VT^2), a3 = I/(6 VT^3)
+    vt, i0 = 0.02585, 0.9e-3
+    current = i0 * np.array([0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3])
+    b1, b2, b3, _ = modelfit.polynomial_terms(current, current / vt, i0)
+    assert b1 == pytest.approx(i0 / vt, rel=0.01)
+    assert b2 == pytest.approx(i0 / (2 * vt ** 2), rel=0.01)
+    assert b3 == pytest.approx(i0 / (6 * vt ** 3), rel=0.01)
+
+
+def test_nonlinearity_needs_bias_points_around_the_operating_point():
+    current = np.linspace(1.0e-3, 1.3e-3, 7)
+    with pytest.raises(FitError):
+        modelfit.polynomial_terms(current, current / 0.026, 0.9e-3)
+    with pytest.raises(FitError):
+        modelfit.polynomial_terms(current[:4], current[:4] / 0.026, 1.1e-3)
+
+
+def test_junction_recovered():
+    current = np.linspace(2e-3, 4e-3, 5)
+    values, rms = modelfit.fit_junction(current, 1 / (0.0265 / current + 3.5))
+    assert values["nvt"] == pytest.approx(0.0265, rel=1e-6)
+    assert values["rser"] == pytest.approx(3.5, rel=1e-6)
+
+
+def cubic_tones(f1, f2, stop, a1=4.0, a3=-80.0, vemf=0.1, step=1e-12):
+    time = np.arange(0, stop + step / 2, step)
+    x = vemf / 2 * (np.sin(2 * np.pi * f1 * time) + np.sin(2 * np.pi * f2 * time))
+    return time, a1 * x + a3 * x ** 3
+
+
+def hand_iip3_dbm(a1, a3, vemf, rs=50.0):
+    amplitude = vemf / 2
+    return 10 * math.log10(abs(a1 + 2.25 * a3 * amplitude ** 2) / (1.5 * abs(a3) * rs) / 1e-3)
+
+
+@pytest.mark.parametrize("a3", [-80.0, 80.0])
+def test_intercept_at_ten_megahertz_both_orders(a3):
+    # At 0.1 V the two signs of a3 lie 1 dB apart, five times the tolerance
+    time, voltage = cubic_tones(5.40e9, 5.41e9, 120e-9, a3=a3)
+    hand = hand_iip3_dbm(4.0, a3, 0.1)
+    forward = model.coherent_iip3(time, voltage, 5.40e9, 5.41e9, 0.1, 20e-9)
+    reverse = model.coherent_iip3(time, voltage, 5.41e9, 5.40e9, 0.1, 20e-9)
+    print(f"  a3 {a3:+g}: IIP3 {forward.iip3_dbm:.3f} dBm, reversed {reverse.iip3_dbm:.3f} dBm, "
+          f"hand {hand:.3f} dBm")
+    assert forward.iip3_dbm == pytest.approx(hand, abs=0.2)
+    assert reverse.iip3_dbm == pytest.approx(hand, abs=0.2)
+
+
+def test_record_of_part_periods_refused():
+    time, voltage = cubic_tones(5.40e9, 5.41e9, 115e-9)
+    with pytest.raises(FitError, match="whole number"):
+        model.coherent_iip3(time, voltage, 5.40e9, 5.41e9, 0.1, 20e-9)
+    time, voltage = cubic_tones(5.40e9, 5.41e9, 120e-9)
+    with pytest.raises(FitError, match="whole number"):
+        model.coherent_iip3(time, voltage, 5.40e9, 5.41e9, 0.1, 25e-9)
+
+
+def test_netlist_devices_found_by_their_nets():
+    core = netlist.read_subckt((CASES / "model_core.spice").read_text(), "lna_core")
+    assert core.ports == ("b1", "bias1", "c2", "rf_out", "iref", "vcc", "vss")
+    assert [d.name for d in core.between("vcc", "c1", ("rppd",))] == ["X1", "X3"]
+    assert [d.name for d in core.between("c1", "b2", ("cap_cmim", "c"))] == ["X2", "Cw0"]
+    rb3 = core.between("b3", "vcc", ("rppd",))[0]
+    assert rb3.params == {"l": "11.27u", "w": "2u", "b": "0"}
+    assert netlist.si_value("3.01e-15") == pytest.approx(3.01e-15)
+    assert netlist.si_value("1.5k") == pytest.approx(1500)
+    with pytest.raises(netlist.NetlistError):
+        netlist.read_subckt("* empty\n", "lna_core")
+
+
+def test_prepare_copies_the_drawn_devices(tmp_path):
+    header = tmp_path / "corner.lib"
+    header.write_text(".temp 27\n")
+    groups = modelrun.prepare(tmp_path / "run", header, CASES / "model_core.spice", 27)
+    replicas = (tmp_path / "run" / "replicas.spice").read_text()
+    assert [d.name for d in groups["rl1"]] == ["X1", "X3"]
+    assert "b_rl1 rep_rl1 0 v = v(vcc) - v(xlna.xcore.c1)" in replicas
+    assert "b_cc2 rep_cc2 0 v = v(xlna.xcore.c1) - v(xlna.xcore.b2)" in replicas
+    assert "b_rs3 rep_rs3 0 v = v(xlna.c2) - v(xlna.nl3)" in replicas
+    assert f"r{modelrun.MARKER} {modelrun.MARKER} vss 1k" in (tmp_path / "run" / "core.spice").read_text()
+
+
+def test_renamed_probe_net_fails(tmp_path):
+    header = tmp_path / "corner.lib"
+    header.write_text(".temp 27\n")
+    renamed = tmp_path / "renamed.spice"
+    renamed.write_text((CASES / "model_core.spice").read_text().replace(" c1 ", " c1_0 "))
+    with pytest.raises(ModelError, match="no net c1,"):
+        modelrun.prepare(tmp_path / "run", header, renamed, 27)
+
+
+def test_missing_device_fails(tmp_path):
+    header = tmp_path / "corner.lib"
+    header.write_text(".temp 27\n")
+    cut = tmp_path / "cut.spice"
+    cut.write_text((CASES / "model_core.spice").read_text().replace("X10 e3 vss vss rppd", "X10 e3 n9 vss rppd"))
+    with pytest.raises(ModelError, match="joins e3 and vss"):
+        modelrun.prepare(tmp_path / "run", header, cut, 27)
+
+
+def test_missing_vector_fails(spice):
+    # A raw file without a probed vector must stop the fit with its name
+    raw = read_raw(spice("through.sp") / "sparams.raw")
+    probe = model.Probe(_plot_with_vss(raw))
+    with pytest.raises(MissingVectorError, match="xlna.xcore.c1"):
+        probe.v("core", "c1")
+
+
+def _plot_with_vss(raw):
+    plot = raw.plots[0]
+    plot.names.append("v(vss)")
+    plot.kinds["v(vss)"] = "voltage"
+    plot.data = np.column_stack([plot.data, np.zeros(plot.points, dtype=plot.data.dtype)])
+    return plot
+
+
+def test_schematic_core_is_refused(tmp_path):
+    # A deck whose raw file lacks the marker of the extracted core must fail
+    folder = tmp_path / "run"
+    folder.mkdir()
+    shutil.copyfile(CASES / "through.sp", folder / "through.sp")
+    with pytest.raises(ModelError, match="did not run|set aside"):
+        modelrun.run_deck(folder, "through.sp", ("sparams.raw",), marked=("sparams.raw",), source=CASES)
+
+
+def test_command_fails_outside_signoff():
+    environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "bablna.model"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    print(f"  exit {result.returncode}: {result.stderr.strip()}")
+    assert result.returncode == 1
+    assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+def test_command_fails_on_a_renamed_net(tmp_path):
+    renamed = tmp_path / "renamed.spice"
+    renamed.write_text((CASES / "model_core.spice").read_text().replace(" e3 ", " e3_0 "))
+    header = tmp_path / "corner.lib"
+    header.write_text(".temp 27\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(renamed), SIGNOFF_TEMP="27")
+    result = subprocess.run([sys.executable, "-m", "bablna.model"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    print(f"  exit {result.returncode}: {result.stderr.strip()}")
+    assert result.returncode == 1
+    assert "no net e3" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_model_gain_matches_closed_form(tmp_path):
+    if shutil.which("openvaf") is None:
+        pytest.fail("openvaf is not on PATH, so the model cannot be compiled")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    model.compile_model(tmp_path)
+    raw = read_raw(run_deck("model_gain.sp", tmp_path) / "model_gain.raw")
+    s21 = 2 * raw["v(rf_out)"][0]
+
+    rl = 200 * 50 / 250
+    gain = (0.04 * 200) * (0.2 * 30 / (1 + 0.2 * 10)) * (rl / (rl + 25e-3 / 2e-3 + 5))
+    print(f"  S21 {20 * np.log10(abs(s21)):.4f} dB, phase {np.degrees(np.angle(s21)):.3f} deg; "
+          f"closed form {20 * np.log10(2 * gain):.4f} dB")
+    assert 20 * np.log10(abs(s21)) == pytest.approx(20 * np.log10(2 * gain), abs=0.1)
+    assert s21.real > 0 and abs(np.angle(s21)) < 0.01
