@@ -42,7 +42,7 @@ GROUND_CORNERS := tt slow_cold slow_hot fast_cold
 GROUND_STEPS := 0 5p 10p 15p 20p 30p 50p 100p 200p
 GROUND_RUNS = $(foreach corner,$(GROUND_CORNERS),$(foreach step,$(GROUND_STEPS),$(GROUND_DIR)/$(corner)_lgnd_$(step)/ground_return))
 
-.PHONY: setup sizing test sim signoff results plots crossings crossing-runs ground-return ground-return-runs layout layout-picture model clean FORCE
+.PHONY: setup sizing test sim signoff results plots crossings crossing-runs ground-return ground-return-runs layout layout-picture model linearity twotone-transistors clean FORCE
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -105,6 +105,13 @@ model: build/bablna.osdi
 build/bablna.osdi: model/bablna.va
 	@mkdir -p build
 	openvaf $< -o $@
+
+# Records too long for CI, each written to doc/ with its failures
+linearity: setup layout model
+	$(PYTHON) -m bablna.records linearity
+
+twotone-transistors: setup layout model
+	$(PYTHON) -m bablna.records twotone
 
 layout-picture: setup layout
 	$(KLAYOUT) -r layout/picture.py
