@@ -322,8 +322,9 @@ target currents by hand.
    * - C10
      - The transistor two-tone is 100 MHz apart, the plan's 10 MHz.
      - low
-     - The 5.40 and 5.41 GHz run comes with the model.
-     - pending (model)
+     - The model testbench runs 5.40 and 5.41 GHz on the model, and
+       ``make twotone-transistors`` on the extracted core.
+     - iip3, doc/twotone_transistors.csv
    * - C11
      - S21 is 15.2 dB at 0.1 GHz at tt, 1.2 dB more than before.
      - low
@@ -337,3 +338,69 @@ target currents by hand.
      - K is 4.3 or more and mu 1.022 or more; the new time constants are
        under 4 ns; every new rppd stays under 65 % of its current rating.
      - rollett_k, stability_mu, startup, noise_figure
+
+Review of the model plan
+------------------------
+
+The plan for the Verilog-A model was reviewed against the circuit and the
+logs of the extracted core, by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - The follower sees R_pd || 50 ohm at RF and R_pd alone at DC, and an
+       iref sweep does not move its bias. It gives most of the compression at
+       -30.5 dBm and about 40 % of the -40 dBm IM3, so a follower made of a
+       gain and a resistance reads IIP3 about 2 dB high.
+     - high
+     - The follower is an exponential emitter junction at the quiescent
+       current read from R_pd's drop, driving R_pd, C_out and the port as
+       separate elements. Its nVT comes from supply steps, which move only
+       its current.
+     - iip3, model_iip3_agreement; compression printed
+   * - M2
+     - Stage 1's cubic outside its CF loop: its IM3 current flows into
+       about 112 ohm instead of 58 ohm, and the model reads 1 to 2.5 dB high.
+     - high
+     - Stage 1 is a transconductor with first- to third-order terms behind
+       rb1, inside CBC from b1 to c1, with RL1, CL and CC2 at c1. gm1, rb1,
+       Cpi1, CBC and CL are fitted together from the b1 admittance and the
+       c1 node.
+     - test_stage1_network_recovered, model_iip3_agreement
+   * - M3
+     - Under a layout fault only labelled nets keep their names, so the fit
+       would stop on c1 and its row fail for the wrong reason.
+     - medium
+     - c1, b2, nb, b3 and e3 are labelled in the layout (b3 is brought to
+       the core level). The command names a missing net before it fits.
+     - test_renamed_probe_net_fails, test_command_fails_on_a_renamed_net
+   * - M4
+     - The planted RE2 slip is under the kit's minimum length and is caught
+       only by accident.
+     - medium
+     - The planted fault draws R_pd at a tenth of its width, a legal size.
+       Worked by hand first, it takes the model's IIP3 to -24.7 dBm at
+       slow_hot and lower elsewhere, through the follower's quiescent
+       current, with every Vce at the operating point between 0.56 and
+       1.35 V.
+     - fault rpd_tenth_width
+   * - M5
+     - The IM3 lines lie one 10 MHz bin from the tones, so a record must be
+       whole 100 ns periods, and Q2's base sees the mirror through R_f2 at
+       10 MHz.
+     - high
+     - The model's record is 20 ns of settling and one 100 ns period, and a
+       record of part periods is refused. The model holds CC2, R_f2, the
+       mirror node's impedance at 10 and 100 MHz and Q2's base current. At
+       tt, fast_cold and slow_hot the model reads within 0.44 dB of the
+       extracted core at 5.40 and 5.41 GHz. Both read 0.2 to 2.2 dB higher
+       there than at 100 MHz spacing, not lower.
+     - test_record_of_part_periods_refused, doc/twotone_transistors.csv
+
