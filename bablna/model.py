@@ -212,12 +212,18 @@ def fit(raws):
     report.update(stage1_a1=a1, stage1_a2=a2, stage1_a3=a3)
     a1, a2, a3, rms = modelfit.polynomial_terms(currents2, slopes2, ic2)
     check("stage2 nonlinearity", rms)
-    params.update(k2_2=a2 / a1, k3_2=a3 / a1)
     report.update(stage2_a1=a1, stage2_a2=a2, stage2_a3=a3)
 
-    # Emitter resistances inside the two transconductors, for their thermal noise
+    # Stage 2 as a junction behind a series resistance: 1/g = nVT/i + r gives
+    # g' = g^2 nVT / i^2, so nVT follows from the first two terms, and r from the
+    # band's transconductance, which the junction must keep
+    params["nvt2"] = 2 * a2 * ic2 ** 2 / a1 ** 3
+    report["gm2"] = params.pop("gm2")
+    params["rser2"] = (1 / report["gm2"] - params["nvt2"] / ic2) / (1 + 1 / params["beta2"])
+    positive(params, ("nvt2", "rser2"), "stage 2 junction")
+
+    # Emitter resistance inside the first transconductor, for its thermal noise
     params["rser1"] = max(modelfit.fit_junction(currents1, slopes1)[0]["rser"], 0.0)
-    params["rser2"] = max(modelfit.fit_junction(currents2, slopes2)[0]["rser"], 0.0)
 
     # Follower junction from the supply steps
     currents3, slopes3 = [], []

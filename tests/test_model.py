@@ -281,7 +281,7 @@ def test_model_gain_matches_closed_form(tmp_path):
     s21 = 2 * raw["v(rf_out)"][0]
 
     rl = 200 * 50 / 250
-    gain = (0.04 * 200) * (0.2 * 30 / (1 + 0.2 * 10)) * (rl / (rl + 25e-3 / 2e-3 + 5))
+    gain = (0.04 * 200) * (30 / (25e-3 / 5e-3 + 1 + 10)) * (rl / (rl + 25e-3 / 2e-3 + 5))
     print(f"  S21 {20 * np.log10(abs(s21)):.4f} dB, phase {np.degrees(np.angle(s21)):.3f} deg; "
           f"closed form {20 * np.log10(2 * gain):.4f} dB")
     assert 20 * np.log10(abs(s21)) == pytest.approx(20 * np.log10(2 * gain), abs=0.1)
