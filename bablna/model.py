@@ -1,4 +1,4 @@
-"""Macromodel testbench: fit from the extracted core, then the model's figures"""
+"""Macromodel testbench"""
 
 import argparse
 import math
@@ -80,7 +80,7 @@ def fit(raws):
     params, report = {}, {}
     op = Probe(raws["fit_op.raw"].plots[0])
 
-    # Operating point: currents through the copies of the drawn resistors
+    # Read the bias currents from the copies of the drawn resistors
     ic1 = single(op, "rl1")
     ib1 = float(np.real(op.coil("xl2"))[0])
     ic2 = float(np.real(op.coil("xl3"))[0])
@@ -93,7 +93,7 @@ def fit(raws):
     params.update(ic1=ic1, beta1=ic1 / ib1, ic2=ic2, beta2=ic2 / ib2, iq3=iq3, beta3=iq3 / ib3 - 1)
     report.update(ic1_ma=1e3 * ic1, ic2_ma=1e3 * ic2, iq3_ma=1e3 * iq3)
 
-    # Resistances as seen by a small signal at 10 MHz, far below any pole of theirs
+    # Take each resistance at 10 MHz, far below any pole of its own
     low = Probe(raws["fit_low.raw"].plots[0])
 
     def resistance(name):
@@ -106,7 +106,7 @@ def fit(raws):
     params["re2"] = 1 / (1 / resistance("re2a") + 1 / resistance("re2b"))
     positive(params, ("rl1", "rf2", "rb3", "rpd", "rs3", "rl3", "rdamp", "re2"), "resistor")
 
-    # Small signal across the fit band
+    # Take the small signal across the fit band
     ac = Probe(raws["fit_ac.raw"].plots[0])
     frequency = np.real(ac.plot["frequency"])
     band = (frequency >= FIT_BAND[0] * 0.999) & (frequency <= FIT_BAND[1] * 1.001)
@@ -127,7 +127,7 @@ def fit(raws):
     positive(params, ("cc2", "cc3", "cout", "cl3", "cvcc", "cdamp"), "capacitor")
     cf = params.pop("cf")
 
-    # Ladder: the coils by their own impedance, C1 and the bias node by their currents
+    # Fit the coils to their own impedance, C1 and the bias node to their currents
     rf_in, bias1, b1 = node("top", "rf_in"), node("core", "bias1"), node("core", "b1")
     il1, il2, il3 = ac.coil("xl1")[band], ac.coil("xl2")[band], ac.coil("xl3")[band]
     params["l1"], rms = modelfit.fit_coil(frequency[band], (rf_in - bias1) / il1)
@@ -146,13 +146,13 @@ def fit(raws):
     params.update(values)
     positive(params, ("l1", "l2", "l3", "cpad", "gbias1", "cdec"), "ladder")
 
-    # Supply feed of the testbench, which the supply node returns to
+    # Fit the testbench's supply feed, which the model's supply node returns to
     values, rms = modelfit.fit_feed(w, ac.absolute("vcc")[band], -ac.i("lsup")[band])
     check("feed", rms)
     params.update(values)
     positive(params, ("rfeed", "lfeed"), "feed")
 
-    # Stage 1 in its CF loop, from the b1 admittance and v(c1)/v(b1) together
+    # Fit stage 1 in its CF loop, from the b1 admittance and v(c1)/v(b1) together
     c1, b2, vcc = node("core", "c1"), node("core", "b2"), node("core", "vcc")
     values, rms = modelfit.fit_stage1(w, b1, c1, il2, group("rl1"), group("cc2"), params["beta1"])
     check("stage1", rms)
@@ -160,7 +160,7 @@ def fit(raws):
     params.update(values)
     report.update(stage1_misfit=rms)
 
-    # Stage 2 behind CC2, with its emitter node and L3 load
+    # Fit stage 2 behind CC2, with its emitter node and L3 load
     e2 = (node("core", "e2a") + node("core", "e2b")) / 2
     c2 = node("core", "c2")
     values, rms = modelfit.fit_stage2(w, b2, e2, c2, group("cc2"), group("rf2"),
@@ -171,7 +171,7 @@ def fit(raws):
     params.update(values)
     report.update(stage2_misfit=rms)
 
-    # Follower and the output node
+    # Fit the follower and the output node
     b3, e3, out = node("core", "b3"), node("core", "e3"), node("core", "rf_out")
     values, rms = modelfit.fit_follower(w, b3, e3, vcc, group("cc3"), group("rb3"), group("rpd"),
                                         group("cout"), params["beta3"])
@@ -182,7 +182,7 @@ def fit(raws):
     check("output", rms)
     params.update(values)
 
-    # Mirror node behind R_f2, at the 10 and 100 MHz tone spacings
+    # Fit the mirror node behind R_f2 at the 10 and 100 MHz tone spacings
     spot = [int(np.argmin(np.abs(np.real(low.plot["frequency"]) - f))) for f in SPACINGS_HZ]
     w_low = 2 * np.pi * np.real(low.plot["frequency"])[spot]
     impedance = (low.v("core", "nb") / low.group("rf2"))[spot]
@@ -191,7 +191,7 @@ def fit(raws):
     positive(values, ("rnb", "lnb"), "mirror node")
     params.update(values)
 
-    # Isothermal nonlinearity of both stages from the iref steps
+    # Take both stages' isothermal nonlinearity from the iref steps
     steps = [(Probe(o), Probe(a)) for o, a in zip(raws["fit_iref_op.raw"].plots, raws["fit_iref_ac.raw"].plots)]
     currents1, slopes1, currents2, slopes2 = [], [], [], []
     for step_op, step_ac in steps:
@@ -214,18 +214,18 @@ def fit(raws):
     check("stage2 nonlinearity", rms)
     report.update(stage2_a1=a1, stage2_a2=a2, stage2_a3=a3)
 
-    # Stage 2 as a junction behind a series resistance: 1/g = nVT/i + r gives
+    # Make stage 2 a junction behind a series resistance. 1/g = nVT/i + r gives
     # g' = g^2 nVT / i^2, so nVT follows from the first two terms, and r from the
-    # band's transconductance, which the junction must keep
+    # band's transconductance, which the junction must keep.
     params["nvt2"] = 2 * a2 * ic2 ** 2 / a1 ** 3
     report["gm2"] = params.pop("gm2")
     params["rser2"] = (1 / report["gm2"] - params["nvt2"] / ic2) / (1 + 1 / params["beta2"])
     positive(params, ("nvt2", "rser2"), "stage 2 junction")
 
-    # Emitter resistance inside the first transconductor, for its thermal noise
+    # Estimate the emitter resistance inside stage 1, for its thermal noise
     params["rser1"] = max(modelfit.fit_junction(currents1, slopes1)[0]["rser"], 0.0)
 
-    # Follower junction from the supply steps
+    # Fit the follower junction to the supply steps
     currents3, slopes3 = [], []
     for o, a in zip(raws["fit_vdd_op.raw"].plots, raws["fit_vdd_ac.raw"].plots):
         step_op, step_ac = Probe(o), Probe(a)
@@ -235,12 +235,12 @@ def fit(raws):
     values, rms = modelfit.fit_junction(currents3, slopes3)
     check("follower junction", rms)
     params["nvt3"] = values["nvt"]
-    # Series resistance that gives the band's emitter transconductance at Iq3
+    # Choose the series resistance that keeps the band's transconductance at Iq3
     params["rser3"] = 1 / params["ge3"] - params["nvt3"] / iq3
     report.update(rser3_steps=values["rser"])
     positive(params, ("nvt3", "rser3"), "follower junction")
 
-    # Series C and R of section 2.1, equations (2a) and (2b)
+    # Work out the series C and R of section 2.1, equations (2a) and (2b)
     gain = params["gm1"] * params["rl1"]
     miller = (1 + gain) * params["cbc"]
     load = params["cl"] + stage2_load(params)
@@ -353,7 +353,7 @@ def run(arguments):
     temp = float(environment("SIGNOFF_TEMP"))
     log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, run folder {folder}")
 
-    # Block simulations of the extracted core
+    # Simulate the extracted core's blocks and fit the model
     prepare(folder, header, netlist_path, temp)
     raws = run_deck(folder, "fit_core.sp", FIT_OUTPUTS, marked=FIT_OUTPUTS[:7])
     params, report = fit(raws)
@@ -361,7 +361,7 @@ def run(arguments):
     (folder / "model.spice").write_text(model_card(params))
     compile_model(folder)
 
-    # The model's small signal and noise against the transistors'
+    # Compare the model's small signal and noise with the transistors'
     small = run_deck(folder, "model_small.sp", ("model_ac.raw", "model_noise.raw"))
     f_model, s11_model, s21_model = s_parameters(small["model_ac.raw"].plots[0])
     core_ac = raws["fit_ac.raw"].plots[0]
@@ -374,7 +374,7 @@ def run(arguments):
     nf_f_model, nf_model = noise.noise_figure(small["model_noise.raw"])
     nf_error = abs(noise.nf_at_db(nf_f_model, nf_model, CHECK_HZ) - noise.nf_at_db(nf_f_core, nf_core, CHECK_HZ))
 
-    # Two tones on the extracted core and on the model
+    # Run two tones on the extracted core and on the model
     core_tones = run_deck(folder, "twotone_core.sp", ("twotone_core.raw",), marked=("twotone_core.raw",))
     plot = core_tones["twotone_core.raw"].plots[0]
     core_iip3 = coherent_iip3(plot["time"], plot["v(vout)"], 5.35e9, 5.45e9, emf(TONE_DBM), 5e-9)
@@ -384,7 +384,7 @@ def run(arguments):
     plot = tones["model_twotone_100m.raw"].plots[0]
     model_iip3_wide = coherent_iip3(plot["time"], plot["v(vout)"], 5.35e9, 5.45e9, emf(TONE_DBM), 5e-9)
 
-    # Gain compression at the overdrive testbench's first step
+    # Read the gain compression at the overdrive testbench's first step
     names = [f"model_tone_{tone}_{level}.raw" for tone in ("3g", "6g", "10g") for level in ("-40", "-30.5")]
     single_tones = run_deck(folder, "model_tone.sp", names)
     compression = {}

@@ -1,4 +1,4 @@
-"""Fits of the macromodel's parameters to block simulations"""
+"""Macromodel fits"""
 
 from dataclasses import dataclass
 

@@ -1,4 +1,4 @@
-"""Run folders and ngspice runs of the model testbench"""
+"""Model testbench runs"""
 
 import re
 import shutil

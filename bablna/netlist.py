@@ -1,4 +1,4 @@
-"""Devices of a SPICE subcircuit, found by the nets they join"""
+"""Subcircuit devices by net"""
 
 import re
 from dataclasses import dataclass, field

@@ -1,4 +1,4 @@
-"""Long records beside the sign-off: linearity over the band, and 10 MHz two-tones of the transistors"""
+"""Long model and two-tone records"""
 
 import argparse
 import csv

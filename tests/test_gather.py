@@ -8,7 +8,7 @@ from conftest import CASES, ROOT
 
 from bablna import gather
 
-BENCHES = ["sparams", "noise", "startup", "power", "twotone", "overdrive", "function"]
+BENCHES = ["sparams", "noise", "startup", "power", "twotone", "overdrive", "function", "model"]
 
 
 def sim_folder(root, crossing="fast_hot_high", bench="sparams", values="sim_values.csv", table="sim_table.md"):
