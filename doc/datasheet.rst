@@ -6,9 +6,9 @@ IHP SG13G2. It gives at least 13 dB of S21 into a 50 ohm mixer input from a
 1.3 to 1.5 V supply, with an input match that comes from an LC ladder and the
 Miller input of its first common-emitter stage. The core (both gain stages,
 the follower and the bias mirror) is drawn, passes the kit's DRC and LVS, and
-every figure below is simulated with the extracted core. The coils, the pad
-capacitor and the decoupling stay in the top-level netlist with estimated
-wire loads. No figure comes from the model, which is not built yet.
+every figure below is simulated with the extracted core, except those marked
+as the model's. The coils, the pad capacitor and the decoupling stay in the
+top-level netlist with estimated wire loads.
 
 Source of the figures
 ---------------------
@@ -25,7 +25,9 @@ the extracted core. ``make results`` gathers that run into
 which holds every figure that a testbench printed at every corner, with the
 mean and sigma over the mismatch samples. The latter also holds the figures
 that no row judges, such as the S21 below the band, the -40 dBm IIP3 and each
-tone's compression point. The corners are:
+tone's compression point. The model's figures come from ``signoff sim
+signoff/bablna.toml model --corner`` at each corner of the same day, which
+fits the model from the extracted core at that corner. The corners are:
 
 .. list-table::
    :header-rows: 1
@@ -175,12 +177,12 @@ Electrical characteristics
      -
      -
      -
-   * - IIP3 of the model at 5.4 GHz (dBm)
+   * - IIP3 of the model, 5.40 and 5.41 GHz at -40 dBm per tone (dBm)
      - at least -22
-     - not built
-     - not built
-     - not built
-     - not built
+     - -14.2
+     - -16.0
+     - -13.4
+     - -16.2
 
 The -30 dBm two-tone run is already compressed by up to 1.7 dB, so its IIP3
 reads lower than the one from -40 dBm tones. The row holds the lower one.
@@ -248,6 +250,133 @@ At 6 and 10 GHz the compression points lie above the rated input at most
 corners. At fast_cold Q2's Vce reaches 1.513 V before the 10 GHz gain is 1 dB
 down, so that stretch row is open. The rated input is set by the Vce limit,
 with 23 mV of margin at fast_cold.
+
+Macromodel
+----------
+
+``model/bablna.va`` is a Verilog-A model of the whole amplifier between
+rf_in, rf_out and vss, built like the circuit. It holds the ladder (C1 and
+the coils L1 and L2 with their loss), stage 1 as a transconductor with
+first-, second- and third-order terms inside its CF loop (rb1, Cpi1, CBC from
+b1 to c1, RL1 and CL at c1), CC2 into stage 2 with R_f2 and the mirror node
+behind it, stage 2 as an exponential junction with its emitter resistance,
+RE2, L3 and its feed, the follower as an exponential emitter junction at its
+quiescent current driving R_pd, C_out and the port, and the supply node with
+its decoupling and the testbench's feed. Every resistor and the coupling and
+decoupling capacitors carry white thermal noise, and every junction its shot
+noise. ``make model`` compiles it with OpenVAF into ``build/bablna.osdi``.
+
+The model testbench fits every parameter at each corner from block
+simulations of the extracted core in the testbench's own surroundings: small
+signal from 2 to 14 GHz with every inner net probed, the mirror node at 10
+and 100 MHz, iref steps and supply steps each with a small-signal run at 50
+MHz (so the nonlinearity is the isothermal one that RF tones see), and copies
+of the drawn resistors and capacitors across their own voltages for their
+currents and values. It then runs the model and the transistors side by side.
+To use the fitted model, take ``model.spice`` from the testbench's run folder
+and load the OSDI file with ``pre_osdi``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - S21 at 6 GHz, transistors (dB)
+     -
+     - 17.82
+     - 16.43
+     - 15.67
+     - 19.58
+   * - S21 at 6 GHz, model (dB)
+     -
+     - 17.72
+     - 16.33
+     - 15.58
+     - 19.51
+   * - Magnitude of the S21 error at 6 GHz (dB)
+     - at most 1
+     - 0.09
+     - 0.10
+     - 0.09
+     - 0.07
+   * - Largest S21 error from 3 to 10 GHz (dB)
+     - at most 1 (stretch)
+     - 0.30
+     - 0.23
+     - 0.20
+     - 0.44
+   * - Largest S11 error from 3 to 10 GHz (dB)
+     -
+     - 3.8
+     - 4.4
+     - 3.7
+     - 2.4
+   * - Noise figure at 6 GHz, transistors (dB)
+     -
+     - 2.89
+     - 2.62
+     - 3.58
+     - 2.23
+   * - Noise figure at 6 GHz, model (dB)
+     -
+     - 2.80
+     - 2.46
+     - 3.43
+     - 2.18
+   * - Magnitude of the noise figure error at 6 GHz (dB)
+     - at most 0.5
+     - 0.09
+     - 0.16
+     - 0.14
+     - 0.05
+   * - IIP3, 5.35 and 5.45 GHz at -40 dBm, transistors (dBm)
+     -
+     - -15.5
+     - -16.9
+     - -13.8
+     - -18.5
+   * - IIP3, 5.35 and 5.45 GHz at -40 dBm, model (dBm)
+     -
+     - -15.9
+     - -17.1
+     - -14.4
+     - -18.7
+   * - Magnitude of the IIP3 error (dB)
+     - at most 2
+     - 0.36
+     - 0.23
+     - 0.60
+     - 0.22
+   * - Gain compression of the model at -30.5 dBm, 3 / 6 / 10 GHz (dB)
+     -
+     - 0.31 / 0.12 / 0.12
+     - 0.44 / 0.20 / 0.26
+     - 0.24 / 0.12 / 0.15
+     - 0.48 / 0.13 / 0.05
+
+The S11 error is large in dB only where S11 itself is small, below -15 dB.
+The fitted first stage at tt is gm1 = 31.8 mS, rb1 = 6.4 ohm, Cpi1 = 76 fF,
+CBC = 132 fF and CL = 41 fF (157 fF with stage 2's input behind CC2). By
+equations (2a) and (2b) of the reference these make Ceq = 1.25 pF and
+Req = 54 ohm.
+
+Records longer than CI runs are make targets, each written to ``doc/`` with
+its failures. ``make twotone-transistors`` runs two tones at 5.40 and
+5.41 GHz on the extracted core at tt, fast_cold and slow_hot, beside the
+model fitted at the same corner (``doc/twotone_transistors.csv``). The model
+reads within 0.22 dB of the transistors there. Both read 0.2 to 2.2 dB higher
+with 10 MHz between the tones than with 100 MHz. In the model the difference
+goes when CC2 is made a short, so it comes from stage 1's product at the
+difference frequency, which CC2 passes into stage 2 far better at 100 MHz
+than at 10 MHz. ``make
+linearity`` gives the model's IIP3 and input 1 dB compression point at each
+GHz from 3 to 10 GHz at every corner (``doc/linearity.csv``). At 3, 6 and 10
+GHz its compression points lie within 0.3 dB of the overdrive testbench's
+above.
 
 Mismatch
 --------

@@ -399,7 +399,7 @@ logs of the extracted core, by hand.
      - The model's record is 20 ns of settling and one 100 ns period, and a
        record of part periods is refused. The model holds CC2, R_f2, the
        mirror node's impedance at 10 and 100 MHz and Q2's base current. At
-       tt, fast_cold and slow_hot the model reads within 0.44 dB of the
+       tt, fast_cold and slow_hot the model reads within 0.22 dB of the
        extracted core at 5.40 and 5.41 GHz. Both read 0.2 to 2.2 dB higher
        there than at 100 MHz spacing, not lower.
      - test_record_of_part_periods_refused, doc/twotone_transistors.csv

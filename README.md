@@ -16,7 +16,7 @@ The input match is a fourth-order LC ladder. The pad capacitor C1 and the choke 
 
 ## Results
 
-The figures below come from `signoff run signoff/bablna.toml` of 2026-12-23 on the extracted core, except the overdrive rows, which come from `signoff sim signoff/bablna.toml overdrive` of the same day, also on the extracted core. Each is the worst of the four sign-off corners: tt (1.4 V, 27 C), slow_cold and slow_hot (hbt, res and cap wcs, 1.3 V, -40 and 85 C) and fast_cold (bcs, 1.5 V, -40 C). `doc/datasheet.rst` gives every corner.
+The figures below come from `signoff run signoff/bablna.toml` of 2026-12-23 on the extracted core, except the overdrive rows, which come from `signoff sim signoff/bablna.toml overdrive` of the same day, also on the extracted core, and the model rows, which come from `signoff sim signoff/bablna.toml model` at each corner of the same day, with the model fitted from the extracted core at that corner. Each is the worst of the four sign-off corners: tt (1.4 V, 27 C), slow_cold and slow_hot (hbt, res and cap wcs, 1.3 V, -40 and 85 C) and fast_cold (bcs, 1.5 V, -40 C). `doc/datasheet.rst` gives every corner.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -34,13 +34,16 @@ The figures below come from `signoff run signoff/bablna.toml` of 2026-12-23 on t
 | IIP3 of the transistors, 5.35 and 5.45 GHz at -30 dBm per tone | at least -22 dBm | -19.6 dBm | fast_cold | extracted |
 | Highest Vce up to the rated input, -24.5 dBm | at most 1.5 V | 1.477 V | fast_cold | extracted |
 | Input 1 dB compression, lowest of 3, 6, 10 GHz | -30 to -24.5 dBm | -25.4 dBm | slow_hot | extracted |
-| IIP3 of the model at 5.4 GHz | at least -22 dBm | not built | | model |
-| Model S21 error at 6 GHz | at most 1 dB | not built | | model |
+| IIP3 of the model, 5.40 and 5.41 GHz at -40 dBm per tone | at least -22 dBm | -16.2 dBm | fast_cold | model |
+| Model S21 error at 6 GHz | at most 1 dB | 0.10 dB | slow_cold | model and extracted |
+| Model IIP3 error, 5.35 and 5.45 GHz at -40 dBm per tone | at most 2 dB | 0.60 dB | slow_hot | model and extracted |
+| Model noise figure error at 6 GHz | at most 0.5 dB | 0.16 dB | slow_cold | model and extracted |
+| Model S21 error, 3 to 10 GHz, stretch | at most 1 dB | 0.44 dB | fast_cold | model and extracted |
 | S11, stretch | at most -10 dB | -11.3 dB | slow_hot | extracted |
 | Noise figure at 6 GHz, stretch | at most 4 dB | 3.62 dB | slow_hot | extracted |
 | Core area | | 37,648 um2 (408.4 x 92.2 um) | | layout |
 
-The rated maximum input is -24.5 dBm, one tone. The verdict of the run is SIGNOFF OPEN, and `signoff run signoff/lna_core.toml` of the same day, which checks the drawn core's DRC, LVS and extraction and its own S21 row, ends SIGNOFF PASS. What stays open is listed with its reason in `signoff/pending`, which CI prints: the Verilog-A model and its rows and fault, band selection, and Q1's current over mismatch samples (30 % at the worst sample against the project's own 10 % row). Two margins are thinner than the design aims for: S21 keeps 0.96 dB over its limit at the worst mismatch sample, and S11 only 0.05 dB in that same sample.
+The rated maximum input is -24.5 dBm, one tone. The verdict of the run is SIGNOFF OPEN, and `signoff run signoff/lna_core.toml` of the same day, which checks the drawn core's DRC, LVS and extraction and its own S21 row, ends SIGNOFF PASS. What stays open is listed with its reason in `signoff/pending`, which CI prints: band selection, and Q1's current over mismatch samples (30 % at the worst sample against the project's own 10 % row). Two margins are thinner than the design aims for: S21 keeps 0.96 dB over its limit at the worst mismatch sample, and S11 only 0.05 dB in that same sample.
 
 ## Ports
 
@@ -54,7 +57,7 @@ The rated maximum input is -24.5 dBm, one tone. The verdict of the run is SIGNOF
 
 ## Getting started
 
-You need ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with pip, and the sign-off command `signoff`, which is installed on the design machines and judges every figure against the specification. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need ngspice 45, KLayout, Magic, Netgen and OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with pip, and the sign-off command `signoff`, which is installed on the design machines and judges every figure against the specification. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 From a fresh clone, these two commands do all the set-up (the Python packages in `requirements.txt`, and the core's layout) and then their job:
 
@@ -65,7 +68,7 @@ make test       # the measurement code's tests on small ngspice decks
 
 `make signoff` took 12 minutes on 8 cores on a fresh clone, most of it in the overdrive testbench on the extracted core.
 
-Other targets: `make layout` draws the core into `build/gds/lna_core.gds` and prints the resistance of its current-carrying paths, `make layout-picture` redraws `doc/img/lna_core_layout.png`, `make sizing` prints the first-stage sizing and the Friis noise budget, `make sim BENCH=noise CORNER=slow_hot` runs one testbench at one corner, `make plots` draws the datasheet curves from the last sign-off run, `make results` gathers that run into `doc/results.csv` (one line a row and corner) and `doc/figures.csv` (every figure that a testbench printed, at every corner), and `make crossings` runs every testbench through `signoff sim` at the thirteen crossings of the operating ranges and gathers signoff's figures and verdicts into `doc/crossings.csv`. It runs two simulations at once (`JOBS=4` runs four), and with four it took 23 minutes on the extracted core.
+Other targets: `make model` compiles the Verilog-A model `model/bablna.va` with OpenVAF into `build/bablna.osdi`, `make linearity` writes the model's IIP3 and input 1 dB compression point from 3 to 10 GHz at every corner to `doc/linearity.csv`, `make twotone-transistors` writes the extracted core's two-tone IIP3 at 5.40 and 5.41 GHz at tt, fast_cold and slow_hot, beside the model's, to `doc/twotone_transistors.csv` (each about 5 minutes), `make layout` draws the core into `build/gds/lna_core.gds` and prints the resistance of its current-carrying paths, `make layout-picture` redraws `doc/img/lna_core_layout.png`, `make sizing` prints the first-stage sizing and the Friis noise budget, `make sim BENCH=noise CORNER=slow_hot` runs one testbench at one corner, `make plots` draws the datasheet curves from the last sign-off run, `make results` gathers that run into `doc/results.csv` (one line a row and corner) and `doc/figures.csv` (every figure that a testbench printed, at every corner), and `make crossings` runs every testbench through `signoff sim` at the thirteen crossings of the operating ranges and gathers signoff's figures and verdicts into `doc/crossings.csv`. It runs two simulations at once (`JOBS=4` runs four), and with four it took 23 minutes on the extracted core.
 
 To use the amplifier in your own deck, include `ip/lna.sp` and instantiate `lna rf_in rf_out iref vcc vss`. Do not name the ground net gnd, because ngspice takes a node of that name as node 0 in every subcircuit and any return impedance you give it is lost. Load the kit's corner libraries and the r3_cmc OSDI model that rppd needs.
 
@@ -76,7 +79,8 @@ To use the amplifier in your own deck, include `ip/lna.sp` and instantiate `lna 
 | ip/ | one subcircuit a file: coil model, top level, core, first stage, second stage, follower, bias |
 | layout/ | the KLayout script that draws the core from the kit's PCells, and the one that draws its picture |
 | benches/ | ngspice testbenches: sparams, noise, startup, power, twotone, overdrive, function |
-| bablna/ | Python: sizing, ngspice raw reader, S-parameter, noise-figure, two-tone, overdrive and tone-gain measurement, plots, tables of signoff's figures |
+| model/ | the Verilog-A model, and the deck templates of the model testbench, which fits it from the extracted core and runs it |
+| bablna/ | Python: sizing, ngspice raw reader, S-parameter, noise-figure, two-tone, overdrive and tone-gain measurement, the model's fit and figures, plots, tables of signoff's figures |
 | tests/ | pytest tests, their decks in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the amplifier and of the drawn core, and the pending list |
 | crossings/ | the corners of passives against transistors, which include the configuration |
