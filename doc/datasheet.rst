@@ -262,9 +262,10 @@ b1 to c1, RL1 and CL at c1), CC2 into stage 2 with R_f2 and the mirror node
 behind it, stage 2 as an exponential junction with its emitter resistance,
 RE2, L3 and its feed, the follower as an exponential emitter junction at its
 quiescent current driving R_pd, C_out and the port, and the supply node with
-its decoupling and the testbench's feed. Every resistor and the coupling and
-decoupling capacitors carry white thermal noise, and every junction its shot
-noise. ``make model`` compiles it with OpenVAF into ``build/bablna.osdi``.
+its decoupling. The model has no supply pin, so its supply node also holds
+the testbench's feed (0.5 nH and 0.5 ohm, as fitted). Every resistor carries
+white thermal noise and every junction its shot noise. ``make model``
+compiles it with OpenVAF into ``build/bablna.osdi``.
 
 The model testbench fits every parameter at each corner from block
 simulations of the extracted core in the testbench's own surroundings: small
