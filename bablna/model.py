@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import modelfit, noise, overdrive, twotone
+from . import modelfit, noise, overdrive, sparams, twotone
 from .modelfit import FitError
 from .modelrun import GROUPS, ModelError, deck_node, prepare, run_deck
 from .rawfile import RawFileError
@@ -373,6 +373,10 @@ def run(arguments):
     nf_f_core, nf_core = noise.noise_figure(raws["fit_noise.raw"])
     nf_f_model, nf_model = noise.noise_figure(small["model_noise.raw"])
     nf_error = abs(noise.nf_at_db(nf_f_model, nf_model, CHECK_HZ) - noise.nf_at_db(nf_f_core, nf_core, CHECK_HZ))
+
+    # Leave the model's S-parameters over the sparams testbench's sweep for the curves
+    curves = run_deck(folder, "model_sparams.sp", ("model_sparams.raw",))
+    sparams.read_network(curves["model_sparams.raw"])
 
     # Run two tones on the extracted core and on the model
     core_tones = run_deck(folder, "twotone_core.sp", ("twotone_core.raw",), marked=("twotone_core.raw",))
