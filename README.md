@@ -68,7 +68,7 @@ make test       # the measurement code's tests on small ngspice decks
 
 `make signoff` took 12 minutes on 8 cores on a fresh clone, most of it in the overdrive testbench on the extracted core.
 
-Other targets: `make model` compiles the Verilog-A model `model/bablna.va` with OpenVAF into `build/bablna.osdi`, `make linearity` writes the model's IIP3 and input 1 dB compression point from 3 to 10 GHz at every corner to `doc/linearity.csv`, `make twotone-transistors` writes the extracted core's two-tone IIP3 at 5.40 and 5.41 GHz at tt, fast_cold and slow_hot, beside the model's, to `doc/twotone_transistors.csv` (each about 5 minutes), `make layout` draws the core into `build/gds/lna_core.gds` and prints the resistance of its current-carrying paths, `make layout-picture` redraws `doc/img/lna_core_layout.png`, `make sizing` prints the first-stage sizing and the Friis noise budget, `make sim BENCH=noise CORNER=slow_hot` runs one testbench at one corner, `make plots` draws the datasheet curves from the last sign-off run, `make results` gathers that run into `doc/results.csv` (one line a row and corner) and `doc/figures.csv` (every figure that a testbench printed, at every corner), and `make crossings` runs every testbench through `signoff sim` at the thirteen crossings of the operating ranges and gathers signoff's figures and verdicts into `doc/crossings.csv`. It runs two simulations at once (`JOBS=4` runs four), and with four it took 23 minutes on the extracted core.
+Other targets: `make model` compiles the Verilog-A model `model/bablna.va` with OpenVAF into `build/bablna.osdi`, `make linearity` writes the model's IIP3 and input 1 dB compression point from 3 to 10 GHz at every corner to `doc/linearity.csv`, `make twotone-transistors` writes the extracted core's two-tone IIP3 at 5.40 and 5.41 GHz at tt, fast_cold and slow_hot, beside the model's, to `doc/twotone_transistors.csv` (about 7 and 3 minutes), `make layout` draws the core into `build/gds/lna_core.gds` and prints the resistance of its current-carrying paths, `make layout-picture` redraws `doc/img/lna_core_layout.png`, `make sizing` prints the first-stage sizing and the Friis noise budget, `make sim BENCH=noise CORNER=slow_hot` runs one testbench at one corner, `make plots` draws the datasheet curves from the last sign-off run, `make results` gathers that run into `doc/results.csv` (one line a row and corner) and `doc/figures.csv` (every figure that a testbench printed, at every corner), and `make crossings` runs every testbench through `signoff sim` at the thirteen crossings of the operating ranges and gathers signoff's figures and verdicts into `doc/crossings.csv`. It runs two simulations at once (`JOBS=4` runs four), and with four it took 23 minutes on the extracted core.
 
 To use the amplifier in your own deck, include `ip/lna.sp` and instantiate `lna rf_in rf_out iref vcc vss`. Do not name the ground net gnd, because ngspice takes a node of that name as node 0 in every subcircuit and any return impedance you give it is lost. Load the kit's corner libraries and the r3_cmc OSDI model that rppd needs.
 
