@@ -53,10 +53,10 @@ sizing: setup
 test: setup
 	$(PYTHON) -m pytest -v tests
 
-sim: layout
+sim: layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-signoff: setup layout
+signoff: setup layout model
 	signoff run signoff/lna_core.toml; core=$$?; signoff run $(CONFIG); amplifier=$$?; exit $$((core > amplifier ? core : amplifier))
 
 # one line a row and corner, and one a printed figure and corner, from the last make signoff, for the datasheet
@@ -69,7 +69,7 @@ results:
 plots: setup
 	$(PYTHON) -m bablna.plots
 
-crossings: setup layout
+crossings: setup layout model
 	$(MAKE) --no-print-directory -j $(JOBS) -O crossing-runs RUNS="$(CROSSING_RUNS)"
 	$(PYTHON) -m bablna.gather table doc/crossings.csv $(CROSSING_RUNS)
 
@@ -102,9 +102,11 @@ layout:
 
 model: build/bablna.osdi
 
+# the stamp lets the model testbench refuse a build of another source
 build/bablna.osdi: model/bablna.va
 	@mkdir -p build
 	openvaf $< -o $@
+	sha256sum $< > build/bablna.va.sha256
 
 # Records too long for CI, each written to doc/ with its failures
 linearity: setup layout model

@@ -1,6 +1,7 @@
 """Macromodel testbench"""
 
 import argparse
+import hashlib
 import math
 import os
 import shutil
@@ -268,7 +269,7 @@ def model_card(params):
 
 
 def compile_model(folder):
-    """Compile the committed Verilog-A into the run folder, so no stale build runs."""
+    """Compile the committed Verilog-A into a folder, as make model does into build/."""
     if shutil.which("openvaf") is None:
         raise ModelError("openvaf is not on PATH")
     target = Path(folder) / "bablna.osdi"
@@ -277,6 +278,18 @@ def compile_model(folder):
     if result.returncode != 0 or not target.exists():
         raise ModelError(f"openvaf failed: {(result.stdout + result.stderr)[-1500:]}")
     return target
+
+
+def built_model(folder):
+    """Copy make model's build into the run folder, refusing a build of another source."""
+    built = ROOT / "build" / "bablna.osdi"
+    stamp = ROOT / "build" / "bablna.va.sha256"
+    if not built.is_file() or not stamp.is_file():
+        raise ModelError(f"{built} or its stamp is missing; run make model")
+    source = hashlib.sha256((ROOT / "model" / "bablna.va").read_bytes()).hexdigest()
+    if stamp.read_text().split()[:1] != [source]:
+        raise ModelError(f"{built} was compiled from another model/bablna.va; run make model")
+    return Path(shutil.copy(built, Path(folder) / "bablna.osdi"))
 
 
 def s_parameters(plot):
@@ -359,7 +372,7 @@ def run(arguments):
     params, report = fit(raws)
     log("fitted " + ", ".join(f"{name} {params[name]:.4g}" for name in sorted(params)))
     (folder / "model.spice").write_text(model_card(params))
-    compile_model(folder)
+    built_model(folder)
 
     # Compare the model's small signal and noise with the transistors'
     small = run_deck(folder, "model_small.sp", ("model_ac.raw", "model_noise.raw"))

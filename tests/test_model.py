@@ -1,5 +1,6 @@
 """Macromodel fit and figure tests"""
 
+import hashlib
 import math
 import os
 import shutil
@@ -286,3 +287,26 @@ def test_model_gain_matches_closed_form(tmp_path):
           f"closed form {20 * np.log10(2 * gain):.4f} dB")
     assert 20 * np.log10(abs(s21)) == pytest.approx(20 * np.log10(2 * gain), abs=0.1)
     assert s21.real > 0 and abs(np.angle(s21)) < 0.01
+
+
+def test_built_model_stamp(tmp_path, monkeypatch):
+    root = tmp_path / "project"
+    (root / "model").mkdir(parents=True)
+    (root / "build").mkdir()
+    (root / "model" / "bablna.va").write_text("// a model\n")
+    (root / "build" / "bablna.osdi").write_bytes(b"compiled")
+    run = tmp_path / "run"
+    run.mkdir()
+    monkeypatch.setattr(model, "ROOT", root)
+
+    # no stamp, then a stamp of another source, then the right one
+    with pytest.raises(model.ModelError, match="missing"):
+        model.built_model(run)
+    stamp = root / "build" / "bablna.va.sha256"
+    stamp.write_text("0" * 64 + "  model/bablna.va\n")
+    with pytest.raises(model.ModelError, match="another"):
+        model.built_model(run)
+    digest = hashlib.sha256(b"// a model\n").hexdigest()
+    stamp.write_text(f"{digest}  model/bablna.va\n")
+    print(f"  stamp {digest[:12]} accepted")
+    assert model.built_model(run).read_bytes() == b"compiled"
