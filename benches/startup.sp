@@ -30,7 +30,7 @@ xrl1 rl1_in 0 0 rppd w=2u l=1.66u b=0
 .control
 set num_threads=1
 save none
-save i(viref) i(vrl1) v(vcc) v(iref) v(vss) v(xlna.xcore.c1) v(xlna.xcore.e3) v(xlna.xcore.na)
+save v(sup) i(vsup) i(viref) i(vrl1) v(vcc) v(iref) v(vss) v(xlna.xcore.c1) v(xlna.xcore.e3) v(xlna.xcore.na)
 + v(xlna.xcore.neb) v(xlna.xcore.neb2) l.xlna.xl3.lcore#branch
 tran 0.5n 3u 0 1n
 
@@ -61,5 +61,14 @@ let ic1_error = 100*abs(ic1/(4.5*iref_final) - 1)
 let ic2_error = 100*abs(ic2/(30*iref_final) - 1)
 echo "ic1_error_pct = $&ic1_error"
 echo "ic2_error_pct = $&ic2_error"
+
+* Read the settled supply power with iref's share, as the power testbench does,
+* and the iref pin's voltage, which the reference source must reach
+let psupply = -v(sup)*i(vsup) + v(iref)*i(viref)
+meas tran supply_w find psupply at=3u
+let supply_mw = 1000*supply_w
+echo "supply_mw = $&supply_mw"
+let iref_pin = v(iref) - v(vss)
+meas tran iref_pin_v find iref_pin at=3u
 .endc
 .end
