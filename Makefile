@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/bablna.toml
+CORE_CONFIG := signoff/lna_core.toml
 CORNER ?= tt
 BENCH ?= sparams
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -57,14 +58,17 @@ sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 signoff: setup layout
-	signoff run signoff/lna_core.toml; core=$$?; signoff run $(CONFIG); amplifier=$$?; exit $$((core > amplifier ? core : amplifier))
+	signoff run $(CORE_CONFIG); core=$$?; signoff run $(CONFIG); amplifier=$$?; exit $$((core > amplifier ? core : amplifier))
 
-# one line a row and corner, and one a printed figure and corner, from the last make signoff, for the datasheet
+# one line a row and corner, and one a printed figure and corner, from the last make signoff,
+# and the datasheet's tables from them
 RUN ?= signoff run of signoff/bablna.toml and signoff/lna_core.toml, extracted core
-results:
-	$(PYTHON) -m bablna.gather results doc/results.csv build/signoff/bablna --run "$(RUN)"
-	$(PYTHON) -m bablna.gather results doc/results_core.csv build/signoff/lna_core --run "$(RUN)"
+results: setup
+	$(PYTHON) -m bablna.gather results doc/results.csv build/signoff/bablna --config $(CONFIG) --run "$(RUN)"
+	$(PYTHON) -m bablna.gather results doc/results_core.csv build/signoff/lna_core --config $(CORE_CONFIG) --run "$(RUN)"
 	$(PYTHON) -m bablna.gather figures doc/figures.csv build/signoff/bablna --config $(CONFIG) --run "$(RUN)"
+	$(PYTHON) -m bablna.gather results-rst doc/results_table.rst doc/results.csv doc/results_core.csv --config $(CONFIG)
+	$(PYTHON) -m bablna.gather figures-rst doc/figures_table.rst doc/figures.csv --config $(CONFIG)
 
 plots: setup
 	$(PYTHON) -m bablna.plots

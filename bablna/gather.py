@@ -4,6 +4,7 @@ import argparse
 import collections
 import csv
 import itertools
+import json
 import math
 import re
 import statistics
@@ -224,16 +225,67 @@ def source_of(entry):
     return "schematic" if entry["netlist"] == "schematic" else "extracted"
 
 
-def corner_results(lines):
-    """One line a row and corner: the worst value, the mean and sigma of mismatch samples, and signoff's verdict."""
+def row_name(about, config):
+    """Name of the configuration's row that table.md shows by its words."""
+    names = [row["name"] for row in config["spec"] if row.get("about", row["name"]) == about]
+    if len(names) != 1:
+        raise GatherError(f"{len(names)} rows of the configuration read {about!r}")
+    return names[0]
+
+
+# unit, words and source of the figures that signoff reports for a whole run
+FIGURE_WORDS = {"area_um2": ("um2", "Area of the drawn cell", "layout"),
+                "width_um": ("um", "Width of the drawn cell", "layout"),
+                "height_um": ("um", "Height of the drawn cell", "layout"),
+                "wiring_fF": ("fF", "Wiring capacitance of the extracted cell", "extracted")}
+
+
+def run_figures(folder):
+    """Figures of the whole run from signoff's report.json, such as the drawn cell's area, one line each."""
+    path = Path(folder) / "report.json"
+    try:
+        figures = json.loads(path.read_text())["figures"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise GatherError(f"{path}: no figures ({error})") from None
+    results = []
+    for name, value in figures.items():
+        if name.startswith("spec."):
+            continue
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise GatherError(f"{path}: {name} is {value!r}, no finite number")
+        unit, words, source = FIGURE_WORDS.get(name.partition(".")[2], ("", name, "layout"))
+        results.append({
+            "row": name, "corner": "", "limit": "", "unit": unit, "worst": f"{value:.5g}", "worst_at": "",
+            "samples": "", "mean": "", "sigma": "", "status": "", "source": source, "about": words})
+    return results
+
+
+def corner_results(lines, config=None):
+    """One line a row and corner: the worst value, the mean and sigma of mismatch samples, and signoff's verdict.
+
+    A row that signoff measured nothing for keeps its place as one line
+    without a corner, named from the configuration.
+    """
     groups = {}
     for line in lines:
         if line["row"]:
-            groups.setdefault((line["row"], SAMPLE.sub("", line["where"])), []).append(line)
+            key = line["row"], SAMPLE.sub("", line["where"])
+        elif config is None:
+            raise GatherError(f"the row {line['about']!r} was not measured, and no configuration names it")
+        else:
+            key = row_name(line["about"], config), None
+        groups.setdefault(key, []).append(line)
 
     # Pick each corner's worst by the limit's side
     results = []
     for (row, corner), group in groups.items():
+        if corner is None:
+            line = group[0]
+            results.append({
+                "row": row, "corner": "", "limit": line["limit"], "unit": line["unit"], "worst": "",
+                "worst_at": "", "samples": "", "mean": "", "sigma": "", "status": line["status"],
+                "source": source_of(line), "about": line["about"]})
+            continue
         low, high = limit_bounds(group[0]["limit"])
         values = [float(line["value"]) for line in group]
         worst = min(values, key=lambda value: margin(value, low, high))
@@ -257,6 +309,8 @@ def write_results(path, results, folder, run):
         "worst is the least value under a lower limit, the greatest under an upper one, "
         "and under both the one with the least room to its nearer bound; "
         "mean and sigma are over the mismatch samples of that corner; status is signoff's verdict on the row over every corner",
+        "a line without a corner is a row that signoff measured nothing for, or, without a status, "
+        "a figure of the whole run from its report.json",
     ]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -461,6 +515,199 @@ def write_figures(path, results, folder, run):
         writer.writerows(results)
 
 
+# reStructuredText tables for the datasheet, from the CSVs of make results
+
+ROW_SOURCES = re.compile(r"\s*\((?:model and )?transistors\)$|\s*\(model\)$")
+RST_SPECIAL = re.compile(r"([\\*`|_])")
+
+# (bench, figure, words, unit, scale from the printed unit) of the datasheet's figure table
+DATASHEET_FIGURES = [
+    ("startup", "supply_mw", "Supply power with iref's share, settled after start-up", "mW", 1.0),
+    ("startup", "iref_pin_v", "iref pin voltage against vss", "V", 1.0),
+    ("startup", "ic1", "Q1 collector current", "mA", 1e3),
+    ("startup", "ic2", "Q2 collector current", "mA", 1e3),
+    ("sparams", "s21_2g4_db", "S21 at 2.4 GHz", "dB", 1.0),
+    ("sparams", "s21_1ghz_db", "S21 at 1 GHz", "dB", 1.0),
+    ("twotone", "iip3_low_dbm", "IIP3 from -40 dBm tones at 5.35 and 5.45 GHz", "dBm", 1.0),
+    ("twotone", "iip3_dbm", "IIP3 at -30 dBm per tone, which the row iip3_transistors judges", "dBm", 1.0),
+]
+
+
+def rst_text(text):
+    return RST_SPECIAL.sub(r"\\\1", text)
+
+
+def read_generated(path, columns):
+    """The '# key: value' comments and the lines of a CSV that make results wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise GatherError(f"{path}: missing")
+    text = path.read_text().splitlines()
+    notes = {}
+    for comment in (line[1:].strip() for line in text if line.startswith("#")):
+        key, separator, value = comment.partition(": ")
+        if separator and key in ("run", "read from"):
+            notes[key] = value
+    if set(notes) != {"run", "read from"}:
+        raise GatherError(f"{path}: no '# run:' or no '# read from:' comment")
+    reader = csv.reader(line for line in text if not line.startswith("#"))
+    header = next(reader, None)
+    if header != columns:
+        raise GatherError(f"{path}: the header is not {','.join(columns)}")
+    lines = []
+    for number, fields in enumerate(reader, 2):
+        if len(fields) != len(columns):
+            raise GatherError(f"{path}: line {number} has {len(fields)} fields, not {len(columns)}")
+        lines.append(dict(zip(columns, fields)))
+    if not lines:
+        raise GatherError(f"{path}: no lines")
+    return notes, lines
+
+
+def checked_number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise GatherError(f"{where}: {text!r} is no number") from None
+    if not math.isfinite(value):
+        raise GatherError(f"{where}: {text!r} is no finite number")
+    return value
+
+
+def list_table(title, header, rows, indent="   "):
+    """A list-table; a cell given as a tuple of paragraphs holds a blank line between them."""
+    lines = [f".. list-table:: {title}", f"{indent}:header-rows: 1", ""]
+    for cells in [header] + rows:
+        for index, cell in enumerate(cells):
+            paragraphs = cell if isinstance(cell, tuple) else (cell,)
+            lead = f"{indent}* - " if index == 0 else f"{indent}  - "
+            lines.append((lead + paragraphs[0]).rstrip())
+            for paragraph in paragraphs[1:]:
+                lines += ["", f"{indent}    {paragraph}"]
+    return lines + [""]
+
+
+def row_words(about):
+    """The first sentence of a row's words, without the source that the table gives in its own column."""
+    words = about.split(". ")[0].rstrip(".")
+    return rst_text(ROW_SOURCES.sub("", words))
+
+
+def mismatch_cell(line, where):
+    sample = re.search(r"sample \d+$", line["worst_at"])
+    at = f" at {sample[0]}" if sample else ""
+    for key in ("mean", "sigma"):
+        checked_number(line[key], f"{where} {key}")
+    return f"{line['worst']}{at}, mean {line['mean']} and sigma {line['sigma']} over {line['samples']} samples"
+
+
+def results_rst(paths, corners):
+    """The datasheet's table of every row at every corner, from the results CSVs."""
+    runs, folders, table, figures = [], [], {}, []
+    for index, path in enumerate(paths):
+        notes, lines = read_generated(path, RESULT_COLUMNS)
+        runs.append(notes["run"])
+        folders.append(notes["read from"])
+        for number, line in enumerate(lines, 2):
+            where = f"{path}: line {number}"
+            if not line["row"]:
+                raise GatherError(f"{where}: no row name")
+
+            # A line without a corner is a row not measured, or a figure of the run
+            if not line["corner"]:
+                if line["status"]:
+                    if line["worst"]:
+                        raise GatherError(f"{where}: {line['row']} has a value but no corner")
+                    key = (index, line["row"], "")
+                    if key in table:
+                        raise GatherError(f"{where}: {line['row']} appears twice")
+                    table[key] = {"line": line, "cells": {}}
+                else:
+                    value = checked_number(line["worst"], where)
+                    figures.append(((f"``{line['row']}``", rst_text(line["about"])),
+                                    f"{value:.5g} {line['unit']}".strip(), line["source"]))
+                continue
+
+            # Place the value under its corner, one table line a row and setting
+            corner, _, setting = line["corner"].partition(" ")
+            if corner not in corners:
+                raise GatherError(f"{where}: {corner} is no corner of the configuration")
+            checked_number(line["worst"], where)
+            entry = table.setdefault((index, line["row"], setting), {"line": line, "cells": {}})
+            if corner in entry["cells"]:
+                raise GatherError(f"{where}: {line['row']} at {line['corner']} appears twice")
+            if (entry["line"]["status"], entry["line"]["source"]) != (line["status"], line["source"]):
+                raise GatherError(f"{where}: {line['row']} has another status or source than at another corner")
+            entry["cells"][corner] = mismatch_cell(line, where) if line["samples"] else line["worst"]
+
+    rows = []
+    for (index, row, setting), entry in table.items():
+        line = entry["line"]
+        name = f"``{row}``" + (f" ({Path(folders[index]).name})" if index else "")
+        name += f" at {setting}" if setting else ""
+        limit = f"{line['limit']} {line['unit']}".strip()
+        rows.append([(name, row_words(line["about"])), limit]
+                    + [entry["cells"].get(corner, "") for corner in corners] + [line["status"], line["source"]])
+
+    # Name the run, then the tables
+    if len(set(runs)) == 1:
+        names = " and ".join(f"``{folder}``" for folder in folders)
+        text = [f"The rows come from the {runs[0]}, read from {names}.", ""]
+    else:
+        text = [" ".join(f"The rows read from ``{folder}`` come from the {run}."
+                         for folder, run in zip(folders, runs)), ""]
+    text += list_table("Every row at every corner", ["Row", "Limit"] + corners + ["Status", "Source"], rows)
+    if figures:
+        text += list_table("Figures of the drawn cell", ["Figure", "Value", "Source"], [list(f) for f in figures])
+    sources = " and ".join(f"``{Path(path).as_posix()}``" for path in paths)
+    return "\n".join([f".. generated by make results from {sources}", ""] + text)
+
+
+def figure_number(text, scale, where):
+    return f"{checked_number(text, where) * scale:.4g}"
+
+
+def figures_rst(path, corners, selection=DATASHEET_FIGURES):
+    """The datasheet's table of chosen printed figures at every corner, from the figures CSV."""
+    notes, lines = read_generated(path, FIGURE_COLUMNS)
+    found = {}
+    for line in lines:
+        if not line["at"]:
+            found[line["bench"], line["figure"], line["corner"]] = line
+
+    rows = []
+    for bench, figure, words, unit, scale in selection:
+        cells, sources = [], set()
+        for corner in corners:
+            line = found.get((bench, figure, corner))
+            where = f"{path}: {bench}.{figure} at {corner}"
+            if line is None or not line["value"]:
+                raise GatherError(f"{where}: not printed")
+            if len(line["value"].split()) != 1:
+                raise GatherError(f"{where}: printed more than once ({line['value']})")
+            cell = figure_number(line["value"], scale, where)
+            if line["samples"]:
+                least = figure_number(line["least"], scale, where)
+                greatest = figure_number(line["greatest"], scale, where)
+                cell += f" ({least} to {greatest} over {line['samples']} samples)"
+            cells.append(cell)
+            sources.add(line["source"])
+        rows.append([rst_text(words), unit] + cells + [bench, " and ".join(sorted(sources))])
+
+    text = [f".. generated by make results from ``{Path(path).as_posix()}``", "",
+            f"The figures come from the {notes['run']}, read from ``{notes['read from']}``. "
+            "Where mismatch samples ran at a corner, their range follows the value.", ""]
+    text += list_table("Printed figures at every corner", ["Figure", "Unit"] + corners + ["Testbench", "Source"],
+                       rows)
+    return "\n".join(text)
+
+
+def write_text(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -552,7 +799,9 @@ def main(argv=None):
     command.add_argument("folders", nargs="+")
     command = commands.add_parser("results", help="one line a row and corner from a sign-off run's folder")
     command.add_argument("csv")
-    command.add_argument("folder", help="the run's folder, which holds spec/values.csv and spec/table.md")
+    command.add_argument("folder", help="the run's folder, which holds spec/values.csv, spec/table.md "
+                         "and report.json")
+    command.add_argument("--config", required=True, help="the configuration that the run judged")
     command.add_argument("--run", required=True, help="the run's name, for the table's header")
     command = commands.add_parser("figures", help="every figure that a sign-off run printed, "
                                   "one line a figure, corner and setting")
@@ -560,6 +809,16 @@ def main(argv=None):
     command.add_argument("folder", help="the run's folder, which holds spec/values.csv and spec/BENCH/RUN/")
     command.add_argument("--config", required=True, help="the configuration that the run judged")
     command.add_argument("--run", required=True, help="the run's name, for the table's header")
+    command = commands.add_parser("results-rst", help="the datasheet's table of every row at every corner, "
+                                  "from the CSVs of gather results")
+    command.add_argument("rst")
+    command.add_argument("results", nargs="+")
+    command.add_argument("--config", required=True, help="the configuration whose corners make the columns")
+    command = commands.add_parser("figures-rst", help="the datasheet's table of chosen printed figures, "
+                                  "from the CSV of gather figures")
+    command.add_argument("rst")
+    command.add_argument("figures")
+    command.add_argument("--config", required=True, help="the configuration whose corners make the columns")
     command = commands.add_parser("sweep", help="gather one sim folder a point (.../CORNER_PARAMETER_VALUE/BENCH) "
                                   "into one CSV and print the largest value met at every corner")
     command.add_argument("csv")
@@ -576,15 +835,18 @@ def main(argv=None):
         folder = Path(arguments.folder)
         try:
             lines = join(read_values(folder / "spec" / "values.csv"), read_table(folder / "spec" / "table.md"), folder)
-            results = corner_results(lines)
+            results = corner_results(lines, read_config(arguments.config)) + run_figures(folder)
         except GatherError as error:
             print(f"gather: {error}", file=sys.stderr)
             return 1
         write_results(arguments.csv, results, folder, arguments.run)
         print(f"{len(results)} lines written to {arguments.csv}")
         for line in results:
-            if not line["status"].startswith("met"):
-                print(f"  {line['row']} at {line['corner']}: {line['status']}, {line['worst']} {line['unit']}")
+            if not line["status"]:
+                print(f"  {line['row']}: {line['worst']} {line['unit']}")
+            elif not line["status"].startswith("met"):
+                print(f"  {line['row']} at {line['corner'] or 'no corner'}: {line['status']}, "
+                      f"{line['worst'] or 'no value'} {line['unit']}")
         return 0
 
     if arguments.command == "figures":
@@ -597,6 +859,20 @@ def main(argv=None):
         unjudged = sorted({f"{line['bench']}.{line['figure']}" for line in results if not line["rows"]})
         print(f"{len(results)} lines written to {arguments.csv}")
         print(f"  {len(unjudged)} figures that no row judges: {' '.join(unjudged)}")
+        return 0
+
+    if arguments.command in ("results-rst", "figures-rst"):
+        try:
+            corners = [corner["name"] for corner in read_config(arguments.config)["corner"]]
+            if arguments.command == "results-rst":
+                text = results_rst(arguments.results, corners)
+            else:
+                text = figures_rst(arguments.figures, corners)
+        except GatherError as error:
+            print(f"gather: {error}", file=sys.stderr)
+            return 1
+        write_text(arguments.rst, text)
+        print(f"{arguments.rst} written")
         return 0
 
     try:

@@ -5,6 +5,8 @@ import shutil
 
 import pytest
 from conftest import CASES, ROOT
+from docutils import nodes
+from docutils.core import publish_doctree
 
 from bablna import gather
 
@@ -128,17 +130,26 @@ def test_failed_gather_writes_nothing(tmp_path, capsys):
     assert "is no number" in capsys.readouterr().err
 
 
-def run_folder(root, values="run_values.csv", table="run_table.md"):
+RUN_CONFIG = CASES / "run_config.toml"
+
+
+def run_folder(root, values="run_values.csv", table="run_table.md", report="run_report.json"):
     spec = root / "run" / "spec"
     spec.mkdir(parents=True)
     shutil.copy(CASES / values, spec / "values.csv")
     (spec / "table.md").write_text(table if table.startswith("|") else (CASES / table).read_text())
+    if report:
+        (spec.parent / "report.json").write_text(report if report.startswith("{") else (CASES / report).read_text())
     return spec.parent
+
+
+def results(output, folder, run="x"):
+    return gather.main(["results", str(output), str(folder), "--config", str(RUN_CONFIG), "--run", run])
 
 
 def test_known_results(tmp_path):
     output = tmp_path / "results.csv"
-    assert gather.main(["results", str(output), str(run_folder(tmp_path)), "--run", "a test run"]) == 0
+    assert results(output, run_folder(tmp_path), "a test run") == 0
     comments, lines = read_csv(output)
     for line in lines:
         print(f"  {line['row']:26} {line['corner']:9} {line['worst']:>6} {line['mean']:>6} {line['sigma']:>6} "
@@ -147,8 +158,18 @@ def test_known_results(tmp_path):
     assert list(lines[0]) == gather.RESULT_COLUMNS
     assert [(line["row"], line["corner"]) for line in lines] == [
         ("s11", "tt"), ("s11", "slow_hot"), ("s21_mismatch", "tt"), ("s21_mismatch", "slow_hot"),
-        ("iip3", "tt"), ("iip3", "slow_hot"), ("model_agreement", "tt"), ("model_agreement", "slow_hot"),
-        ("noise_figure_6ghz_stretch", "tt")]
+        ("rollett_k", ""), ("iip3", "tt"), ("iip3", "slow_hot"), ("model_agreement", "tt"),
+        ("model_agreement", "slow_hot"), ("noise_figure_6ghz_stretch", "tt"),
+        ("cell.area_um2", ""), ("cell.wiring_fF", "")]
+
+    # a row without a value keeps its place and signoff's verdict
+    unmeasured = lines[4]
+    assert (unmeasured["worst"], unmeasured["limit"], unmeasured["status"]) == ("", "at least 1", "not measured")
+
+    # figures of the run from report.json, without a corner or status
+    area, wiring = lines[-2:]
+    assert (area["worst"], area["unit"], area["source"], area["status"]) == ("1234.6", "um2", "layout", "")
+    assert (wiring["worst"], wiring["unit"], wiring["source"]) == ("70", "fF", "extracted")
 
     # worst by the limit's side, with samples interleaved over corners
     worst = {(line["row"], line["corner"]): line for line in lines}
@@ -173,8 +194,41 @@ def test_known_results(tmp_path):
 def test_results_unknown_limit(tmp_path, limit):
     table = (CASES / "run_table.md").read_text().replace("| at most -7 |", f"| {limit} |")
     output = tmp_path / "results.csv"
-    assert gather.main(["results", str(output), str(run_folder(tmp_path, table=table)), "--run", "x"]) == 1
+    assert results(output, run_folder(tmp_path, table=table)) == 1
     assert not output.exists()
+
+
+@pytest.mark.parametrize("change, reason", [
+    ("no report", "report.json: no figures"),
+    ("garbled report", "report.json: no figures"),
+    ("nan area", "no finite number"),
+    ("unknown row", "0 rows of the configuration read"),
+])
+def test_broken_results(tmp_path, capsys, change, reason):
+    table, report = "run_table.md", "run_report.json"
+    if change == "no report":
+        report = None
+    elif change == "garbled report":
+        report = '{"figures": [1, 2'
+    elif change == "nan area":
+        report = '{"figures": {"cell.area_um2": NaN}}'
+    else:
+        table = (CASES / table).read_text().replace("Rollett K above 1,", "Rollett K over 1,")
+    output = tmp_path / "results.csv"
+    assert results(output, run_folder(tmp_path, table=table, report=report)) == 1
+    error = capsys.readouterr().err
+    print(f"  {change}: {error.strip()}")
+    assert reason in error
+    assert not output.exists()
+
+
+def test_unmeasured_row_needs_configuration(tmp_path):
+    folder = run_folder(tmp_path)
+    lines = gather.join(gather.read_values(folder / "spec" / "values.csv"),
+                        gather.read_table(folder / "spec" / "table.md"), folder)
+    with pytest.raises(gather.GatherError) as error:
+        gather.corner_results(lines)
+    assert "no configuration names it" in str(error.value)
 
 
 
@@ -213,7 +267,7 @@ def test_two_sided_worst(values, worst, order):
 def test_results_missing_values(tmp_path):
     folder = run_folder(tmp_path)
     (folder / "spec" / "values.csv").unlink()
-    assert gather.main(["results", str(tmp_path / "results.csv"), str(folder), "--run", "x"]) == 1
+    assert results(tmp_path / "results.csv", folder) == 1
 
 
 # ground-return sweep, one sim folder a corner and step
@@ -481,3 +535,177 @@ def test_broken_figure_run(tmp_path, capsys, change, reason):
 def test_run_place(name, place):
     corners = ["tt", "slow", "slow_hot", "fast_cold"]
     assert gather.run_place(name, corners, ["cac", "temp", "vdd"]) == place
+
+
+# the datasheet's tables, read back through docutils
+
+def rst_tables(text):
+    """Problems that docutils reports, and each table's title and cell texts."""
+    doctree = publish_doctree(text, settings_overrides={"report_level": 5, "halt_level": 5})
+    problems = [message.astext() for message in doctree.findall(nodes.system_message) if message["level"] >= 2]
+    tables = {}
+    for table in doctree.findall(nodes.table):
+        rows = [[entry.astext() for entry in row.findall(nodes.entry)] for row in table.findall(nodes.row)]
+        tables[table.next_node(nodes.title).astext()] = rows
+    return problems, tables
+
+
+def results_files(root):
+    output = root / "results.csv"
+    assert results(output, run_folder(root), "test run") == 0
+    return [output, CASES / "results_core.csv"]
+
+
+def cells_by_row(rows):
+    header = rows[0]
+    return {row[0].split("\n")[0]: dict(zip(header, row)) for row in rows[1:]}
+
+
+@pytest.mark.parametrize("corners", [["tt", "slow_hot"], ["slow_hot", "tt"]])
+def test_known_results_rst(tmp_path, corners):
+    text = gather.results_rst(results_files(tmp_path), corners)
+    print(text)
+    problems, tables = rst_tables(text)
+    assert problems == []
+    assert text.splitlines()[0] == f".. generated by make results from ``{tmp_path.as_posix()}/results.csv`` " \
+                                   f"and ``{CASES.as_posix()}/results_core.csv``"
+    assert f"The rows read from ``{tmp_path / 'run'}`` come from the test run." in text
+    assert "The rows read from ``build/signoff/core`` come from the core test run." in text
+
+    # columns follow the configuration's corners, each value under its own
+    rows = tables["Every row at every corner"]
+    assert rows[0] == ["Row", "Limit", *corners, "Status", "Source"]
+    found = cells_by_row(rows)
+    assert list(found) == ["s11", "s21_mismatch", "rollett_k", "iip3", "model_agreement",
+                           "noise_figure_6ghz_stretch", "s21 (core)"]
+    assert (found["s11"]["tt"], found["s11"]["slow_hot"]) == ("-12", "-9.5")
+    assert found["s11"]["Limit"] == "at most -7 dB" and found["s11"]["Row"] == "s11\n\nS11, worst from 3 to 10 GHz"
+    assert (found["s21 (core)"]["tt"], found["s21 (core)"]["slow_hot"]) == ("17.4", "15.4")
+
+    # the worst mismatch sample with the samples' mean and sigma
+    assert found["s21_mismatch"]["tt"] == "12.5 at sample 3, mean 14.5 and sigma 1.803 over 3 samples"
+    assert found["s21_mismatch"]["slow_hot"] == "13 at sample 3, mean 14 and sigma 1 over 3 samples"
+
+    # rows without a value, or at one corner only, and their verdicts and sources
+    assert [found["rollett_k"][corner] for corner in corners] == ["", ""]
+    assert found["rollett_k"]["Status"] == "not measured"
+    assert (found["noise_figure_6ghz_stretch"]["tt"], found["noise_figure_6ghz_stretch"]["slow_hot"]) == ("4.2", "")
+    assert found["noise_figure_6ghz_stretch"]["Status"] == "missed (stretch)"
+    assert found["iip3"]["Source"] == "model" and found["model_agreement"]["Source"] == "model against extracted"
+
+    # the run's own figures in a table of their own
+    figures = cells_by_row(tables["Figures of the drawn cell"])
+    assert list(figures) == ["cell.area_um2", "cell.wiring_fF", "core.area_um2"]
+    assert figures["cell.area_um2"]["Value"] == "1234.6 um2" and figures["core.area_um2"]["Value"] == "37648 um2"
+    assert figures["cell.wiring_fF"]["Source"] == "extracted"
+
+
+def test_results_rst_with_setting(tmp_path):
+    path = tmp_path / "results.csv"
+    text = (CASES / "results_core.csv").read_text()
+    text = text.replace("s21,tt,", "s21,tt cac=22p,").replace("s21,slow_hot,", "s21,slow_hot cac=22p,")
+    path.write_text(text)
+    _, tables = rst_tables(gather.results_rst([path], ["tt", "slow_hot"]))
+    found = cells_by_row(tables["Every row at every corner"])
+    assert found["s21 at cac=22p"]["slow_hot"] == "15.4"
+
+
+@pytest.mark.parametrize("change, reason", [
+    ("missing", "missing"),
+    ("no run", "no '# run:'"),
+    ("header", "the header is not"),
+    ("fields", "fields, not 12"),
+    ("garbled value", "'15.x' is no number"),
+    ("unknown corner", "typical is no corner"),
+    ("twice", "appears twice"),
+    ("other status", "another status or source"),
+    ("no lines", "no lines"),
+])
+def test_broken_results_rst(tmp_path, capsys, change, reason):
+    path = tmp_path / "results_core.csv"
+    text = (CASES / "results_core.csv").read_text()
+    lines = text.splitlines()
+    if change == "no run":
+        text = text.replace("# run: core test run\n", "")
+    elif change == "header":
+        text = text.replace("worst,worst_at", "value,worst_at")
+    elif change == "fields":
+        text = text.replace("s21,tt,at least 13,dB,17.4,", "s21,tt,at least 13,dB,17.4,,")
+    elif change == "garbled value":
+        text = text.replace("15.4", "15.x")
+    elif change == "unknown corner":
+        text = text.replace("s21,tt,", "s21,typical,")
+    elif change == "twice":
+        text = text.replace("s21,slow_hot,", "s21,tt,")
+    elif change == "other status":
+        text = text.replace("15.4,,,,,met,", "15.4,,,,,missed,")
+    elif change == "no lines":
+        text = "\n".join(lines[:4]) + "\n"
+    if change != "missing":
+        path.write_text(text)
+    output = tmp_path / "results_table.rst"
+    arguments = ["results-rst", str(output), str(path), "--config", str(RUN_CONFIG)]
+    assert gather.main(arguments) == 1
+    error = capsys.readouterr().err
+    print(f"  {change}: {error.strip()}")
+    assert reason in error
+    assert not output.exists()
+
+
+# chosen figures in mA and dB, against the values of the figures_run case
+SELECTION = [("startup", "ic1", "Q1 current", "mA", 1e3), ("sparams", "s21_1ghz_db", "S21 at 1 GHz", "dB", 1.0)]
+
+
+@pytest.mark.parametrize("corners", [["tt", "slow_hot"], ["slow_hot", "tt"]])
+def test_known_figures_rst(tmp_path, corners):
+    _, lines = figure_lines(figure_run(tmp_path))
+    text = gather.figures_rst(tmp_path / "figures.csv", corners, SELECTION)
+    print(text)
+    problems, tables = rst_tables(text)
+    assert problems == []
+    assert text.splitlines()[0].startswith(".. generated by make results from ``")
+    assert "The figures come from the a test run, read from" in text
+    rows = tables["Printed figures at every corner"]
+    assert rows[0] == ["Figure", "Unit", *corners, "Testbench", "Source"]
+    found = cells_by_row(rows)
+    assert (found["Q1 current"]["tt"], found["Q1 current"]["slow_hot"]) == ("0.8972", "0.9611")
+    assert found["Q1 current"]["Unit"] == "mA" and found["Q1 current"]["Testbench"] == "startup"
+    assert found["S21 at 1 GHz"]["tt"] == "4.388"
+    assert found["S21 at 1 GHz"]["slow_hot"] == "5.102 (5 to 5.3 over 2 samples)"
+
+
+@pytest.mark.parametrize("selection, reason", [
+    ([("startup", "supply_mw", "Supply power", "mW", 1.0)], "startup.supply_mw at tt: not printed"),
+    ([("model", "gm1", "gm1", "mS", 1e3), ("startup", "early", "Early currents", "A", 1.0)],
+     "printed more than once"),
+])
+def test_broken_figures_rst(tmp_path, selection, reason):
+    figure_lines(figure_run(tmp_path))
+    with pytest.raises(gather.GatherError) as error:
+        gather.figures_rst(tmp_path / "figures.csv", ["tt", "slow_hot"], selection)
+    print(f"  {error.value}")
+    assert reason in str(error.value)
+
+
+def test_figures_rst_missing_corner(tmp_path):
+    figure_lines(figure_run(tmp_path))
+    with pytest.raises(gather.GatherError) as error:
+        gather.figures_rst(tmp_path / "figures.csv", ["tt", "fast_cold"], SELECTION)
+    assert "startup.ic1 at fast_cold: not printed" in str(error.value)
+
+
+def test_failed_figures_rst_writes_nothing(tmp_path, capsys):
+    # The case's startup runs print no supply power, which the datasheet's table needs
+    figure_lines(figure_run(tmp_path))
+    output = tmp_path / "figures_table.rst"
+    config = tmp_path / "figures_run" / "figures.toml"
+    assert gather.main(["figures-rst", str(output), str(tmp_path / "figures.csv"), "--config", str(config)]) == 1
+    assert "startup.supply_mw at tt: not printed" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_datasheet_figures_come_from_configured_benches():
+    benches = gather.bench_names(ROOT / "signoff" / "bablna.toml")
+    for bench, figure, _, unit, scale in gather.DATASHEET_FIGURES:
+        print(f"  {bench}.{figure} in {unit}")
+        assert bench in benches and scale > 0
