@@ -16,39 +16,34 @@ The input match is a fourth-order LC ladder. The pad capacitor C1 and the choke 
 
 ## Results
 
-The figures below come from `signoff run signoff/bablna.toml` of 2026-12-23 on the extracted core, except the overdrive rows, which come from `signoff sim signoff/bablna.toml overdrive` of the same day, also on the extracted core. Each is the worst of the four sign-off corners: tt (1.4 V, 27 C), slow_cold and slow_hot (hbt, res and cap wcs, 1.3 V, -40 and 85 C) and fast_cold (bcs, 1.5 V, -40 C). `doc/datasheet.rst` gives every corner.
+The figures below come from the sign-off run of 2026-12-23 (`make signoff`, which runs `signoff/lna_core.toml` and then `signoff/bablna.toml`) on the extracted core, the same run that the datasheet's generated tables name. Each is the worst of the four sign-off corners: tt (1.4 V, 27 C), slow_cold and slow_hot (hbt, res and cap wcs, 1.3 V, -40 and 85 C) and fast_cold (bcs, 1.5 V, -40 C). `doc/datasheet.rst` gives every row at every corner.
 
-| Figure | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| S11, 3 to 10 GHz | at most -7 dB | -11.3 dB | slow_hot | extracted |
-| S21, 3 to 10 GHz | at least 13 dB | 15.4 dB | slow_hot | extracted |
-| Noise figure, 3 to 10 GHz | at most 5.5 dB | 4.62 dB | slow_hot | extracted |
-| Rollett K, 0.1 to 30 GHz | above 1 | 4.32 | fast_cold | extracted |
-| Edwards-Sinsky mu, 0.1 to 30 GHz | above 1 | 1.022 | fast_cold | extracted |
-| Start-up, 200 ns after a 1 us ramp | at most 2 % | 0.0002 % | slow_hot | extracted |
-| Supply power at 1.4 V | at most 15 mW | 14.3 mW | tt | extracted |
-| Tone gain at 3, 6 and 10 GHz | at least 13 dB | 15.6 dB | slow_hot | extracted |
-| Highest collector-emitter voltage with the tones | at most 1.5 V | 1.370 V | fast_cold | extracted |
-| S21 over 20 mismatch samples at every corner | at least 13 dB | 13.96 dB | slow_hot, sample 17 | extracted |
-| S11 over 20 mismatch samples at every corner | at most -7 dB | -7.05 dB | fast_cold, sample 17 | extracted |
-| IIP3 of the transistors, 5.35 and 5.45 GHz at -30 dBm per tone | at least -22 dBm | -19.6 dBm | fast_cold | extracted |
-| Highest Vce up to the rated input, -24.5 dBm | at most 1.5 V | 1.477 V | fast_cold | extracted |
-| Input 1 dB compression, lowest of 3, 6, 10 GHz | -30 to -24.5 dBm | -25.4 dBm | slow_hot | extracted |
-| IIP3 of the model at 5.4 GHz | at least -22 dBm | not built | | model |
-| Model S21 error at 6 GHz | at most 1 dB | not built | | model |
-| S11, stretch | at most -10 dB | -11.3 dB | slow_hot | extracted |
-| Noise figure at 6 GHz, stretch | at most 4 dB | 3.62 dB | slow_hot | extracted |
-| Core area | | 37,648 um2 (408.4 x 92.2 um) | | layout |
+| Figure | Limit | Worst | Where |
+|---|---|---|---|
+| S11, 3 to 10 GHz | at most -7 dB | -12.9 dB | slow_hot |
+| S21, 3 to 10 GHz | at least 13 dB | 15.4 dB | slow_hot |
+| Noise figure, 3 to 10 GHz | at most 5.5 dB | 4.54 dB | slow_hot |
+| Rollett K, 0.1 to 30 GHz | above 1 | 1.47 | fast_cold |
+| Edwards-Sinsky mu, 0.1 to 30 GHz | above 1 | 1.021 | fast_cold |
+| Supply power at 1.4 V | at most 15 mW | 14.3 mW | tt |
+| S21 over 20 mismatch samples | at least 13 dB | 13.82 dB | slow_hot, sample 17 |
+| S11 over 20 mismatch samples | at most -7 dB | -7.88 dB | fast_cold, sample 17 |
+| IIP3 at -30 dBm per tone, 5.35 and 5.45 GHz | at least -22 dBm | -19.7 dBm | fast_cold |
+| Highest Vce up to the rated input, -24.5 dBm | at most 1.5 V | 1.491 V | fast_cold |
+| Input 1 dB compression, lowest of 3, 6, 10 GHz | -30 to -24.5 dBm | -25.3 dBm | slow_hot |
+| Q1 current over 20 mismatch samples | at most 10 % | 30.1 % (missed) | tt, sample 17 |
+| Model IIP3 and S21 agreement | | not measured | |
+| Core area | | 37,648 um2 (408.4 x 92.2 um) | |
 
-The rated maximum input is -24.5 dBm, one tone. The verdict of the run is SIGNOFF OPEN, and `signoff run signoff/lna_core.toml` of the same day, which checks the drawn core's DRC, LVS and extraction and its own S21 row, ends SIGNOFF PASS. What stays open is listed with its reason in `signoff/pending`, which CI prints: the Verilog-A model and its rows and fault, band selection, and Q1's current over mismatch samples (30 % at the worst sample against the project's own 10 % row). Two margins are thinner than the design aims for: S21 keeps 0.96 dB over its limit at the worst mismatch sample, and S11 only 0.05 dB in that same sample.
+All figures are on the extracted core, except the area, which comes from the layout. The run ends SIGNOFF OPEN, and the drawn core's own run (DRC, LVS, extraction and its S21 row) ends SIGNOFF PASS. What stays open is listed with its reason in `signoff/pending`, which CI prints: the Verilog-A model and its rows and fault, band selection, and Q1's current over mismatch samples. S21 keeps 0.82 dB over its limit at the worst mismatch sample, short of the 1 dB that the design aims for.
 
 ## Ports
 
 | Port | Direction | Level | Note |
 |---|---|---|---|
-| rf_in | input | about 0.77 V DC, set through L1 | AC-coupled 50 ohm source, 3 to 10 GHz, at most -24.5 dBm. Its DC block must be 22 pF or less, because the ramping iref charges it through R_f1 at start-up |
+| rf_in | input | DC set inside through L1 | AC-coupled 50 ohm source, 3 to 10 GHz, at most -24.5 dBm. Its DC block must be 22 pF or less, because the ramping iref charges it through R_f1 at start-up |
 | rf_out | output | DC-free through C_out | 50 ohm load (mixer input) |
-| iref | input | 200 uA at 27 C, proportional to absolute temperature | the pin sits at 0.93 V at tt and 0.98 V at slow_hot (startup testbench, extracted core, 2026-12-23) |
+| iref | input | 200 uA at 27 C, proportional to absolute temperature | the pin's voltage at every corner is in the datasheet |
 | vcc | supply | 1.3 to 1.5 V | |
 | vss | ground | 0 V | every substrate tie of the core is on it. The testbenches return it to the source's ground through 100 pH and 0.1 ohm, with the load on vss |
 
@@ -63,9 +58,20 @@ make signoff    # the drawn core's DRC, LVS and extraction, then every testbench
 make test       # the measurement code's tests on small ngspice decks
 ```
 
-`make signoff` took 12 minutes on 8 cores on a fresh clone, most of it in the overdrive testbench on the extracted core.
+`make signoff` took 12 minutes on 8 cores on a fresh clone, most of it in the overdrive testbench on the extracted core. `signoff run signoff/bablna.toml -j 2` took 21 minutes.
 
-Other targets: `make layout` draws the core into `build/gds/lna_core.gds` and prints the resistance of its current-carrying paths, `make layout-picture` redraws `doc/img/lna_core_layout.png`, `make sizing` prints the first-stage sizing and the Friis noise budget, `make sim BENCH=noise CORNER=slow_hot` runs one testbench at one corner, `make plots` draws the datasheet curves from the last sign-off run, `make results` gathers that run into `doc/results.csv` (one line a row and corner) and `doc/figures.csv` (every figure that a testbench printed, at every corner), and `make crossings` runs every testbench through `signoff sim` at the thirteen crossings of the operating ranges and gathers signoff's figures and verdicts into `doc/crossings.csv`. It runs two simulations at once (`JOBS=4` runs four), and with four it took 23 minutes on the extracted core.
+| Target | What it does |
+|---|---|
+| `make layout` | draws the core into `build/gds/lna_core.gds` and prints the resistance of its current-carrying paths |
+| `make layout-picture` | redraws `doc/img/lna_core_layout.png` |
+| `make sizing` | prints the first-stage sizing and the Friis noise budget |
+| `make sim BENCH=noise CORNER=slow_hot` | runs one testbench at one corner |
+| `make results` | gathers the last sign-off run into `doc/results.csv`, `doc/results_core.csv` and `doc/figures.csv`, and writes the datasheet's tables `doc/results_table.rst` and `doc/figures_table.rst` from them. `RUN="..."` names the run in their headers |
+| `make plots` | draws the datasheet's curves from the last sign-off run |
+| `make crossings` | runs every testbench at the thirteen crossings of the operating ranges into `doc/crossings.csv` |
+| `make ground-return` | sweeps the ground inductance shared with an off-chip load at every corner into `doc/ground_return.csv`, and prints the largest value met everywhere |
+
+After a sign-off run, `make results plots` brings the datasheet in line with it. `make crossings` and `make ground-return` run two simulations at once (`JOBS=4` runs four). With four, the crossings took 23 minutes on the extracted core.
 
 To use the amplifier in your own deck, include `ip/lna.sp` and instantiate `lna rf_in rf_out iref vcc vss`. Do not name the ground net gnd, because ngspice takes a node of that name as node 0 in every subcircuit and any return impedance you give it is lost. Load the kit's corner libraries and the r3_cmc OSDI model that rppd needs.
 
@@ -80,4 +86,4 @@ To use the amplifier in your own deck, include `ip/lna.sp` and instantiate `lna 
 | tests/ | pytest tests, their decks in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the amplifier and of the drawn core, and the pending list |
 | crossings/ | the corners of passives against transistors, which include the configuration |
-| doc/ | datasheet, design review, design failures, curves |
+| doc/ | datasheet and its generated tables, the CSVs of make results, crossings and ground return, design review, design failures, curves |
