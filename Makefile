@@ -69,6 +69,7 @@ results: setup
 	$(PYTHON) -m bablna.gather figures doc/figures.csv build/signoff/bablna --config $(CONFIG) --run "$(RUN)"
 	$(PYTHON) -m bablna.gather results-rst doc/results_table.rst doc/results.csv doc/results_core.csv --config $(CONFIG)
 	$(PYTHON) -m bablna.gather figures-rst doc/figures_table.rst doc/figures.csv --config $(CONFIG)
+	$(PYTHON) -m bablna.gather figures-rst doc/model_table.rst doc/figures.csv --config $(CONFIG) --selection model
 
 plots: setup
 	$(PYTHON) -m bablna.plots

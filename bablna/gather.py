@@ -531,6 +531,27 @@ DATASHEET_FIGURES = [
     ("twotone", "iip3_low_dbm", "IIP3 from -40 dBm tones at 5.35 and 5.45 GHz", "dBm", 1.0),
     ("twotone", "iip3_dbm", "IIP3 at -30 dBm per tone, which the row iip3_transistors judges", "dBm", 1.0),
 ]
+MODEL_FIGURES = [
+    ("model", "iip3_dbm", "Model IIP3, 5.40 and 5.41 GHz at -40 dBm per tone", "dBm", 1.0),
+    ("model", "iip3_100mhz_dbm", "Model IIP3, 5.35 and 5.45 GHz at -40 dBm per tone", "dBm", 1.0),
+    ("model", "iip3_transistors_dbm", "Transistors' IIP3, 5.35 and 5.45 GHz at -40 dBm per tone", "dBm", 1.0),
+    ("model", "s21_model_db", "Model S21 at 6 GHz", "dB", 1.0),
+    ("model", "s21_transistors_db", "Transistors' S21 at 6 GHz", "dB", 1.0),
+    ("model", "nf_model_db", "Model noise figure at 6 GHz", "dB", 1.0),
+    ("model", "nf_transistors_db", "Transistors' noise figure at 6 GHz", "dB", 1.0),
+    ("model", "s11_error_max_db", "Largest model S11 error, 3 to 10 GHz", "dB", 1.0),
+    ("model", "compression_3ghz_db", "Model gain compression at -30.5 dBm, 3 GHz", "dB", 1.0),
+    ("model", "compression_6ghz_db", "Model gain compression at -30.5 dBm, 6 GHz", "dB", 1.0),
+    ("model", "compression_10ghz_db", "Model gain compression at -30.5 dBm, 10 GHz", "dB", 1.0),
+    ("model", "gm1_ms", "gm1", "mS", 1.0),
+    ("model", "cpi1_ff", "Cpi1", "fF", 1.0),
+    ("model", "cbc_ff", "CBC (Cmu1 + CF)", "fF", 1.0),
+    ("model", "cl_ff", "CL at c1", "fF", 1.0),
+    ("model", "ceq_ff", "Ceq, equation (2a)", "fF", 1.0),
+    ("model", "req_ohm", "Req, equation (2b)", "ohm", 1.0),
+    ("model", "iq3_ma", "Follower quiescent current", "mA", 1.0),
+]
+SELECTIONS = {"datasheet": DATASHEET_FIGURES, "model": MODEL_FIGURES}
 
 
 def rst_text(text):
@@ -819,6 +840,8 @@ def main(argv=None):
     command.add_argument("rst")
     command.add_argument("figures")
     command.add_argument("--config", required=True, help="the configuration whose corners make the columns")
+    command.add_argument("--selection", choices=sorted(SELECTIONS), default="datasheet",
+                         help="which figures the table holds")
     command = commands.add_parser("sweep", help="gather one sim folder a point (.../CORNER_PARAMETER_VALUE/BENCH) "
                                   "into one CSV and print the largest value met at every corner")
     command.add_argument("csv")
@@ -867,7 +890,7 @@ def main(argv=None):
             if arguments.command == "results-rst":
                 text = results_rst(arguments.results, corners)
             else:
-                text = figures_rst(arguments.figures, corners)
+                text = figures_rst(arguments.figures, corners, SELECTIONS[arguments.selection])
         except GatherError as error:
             print(f"gather: {error}", file=sys.stderr)
             return 1

@@ -1,6 +1,7 @@
 """Crossing table tests"""
 
 import csv
+import re
 import shutil
 
 import pytest
@@ -703,9 +704,16 @@ def test_failed_figures_rst_writes_nothing(tmp_path, capsys):
     assert "startup.supply_mw at tt: not printed" in capsys.readouterr().err
     assert not output.exists()
 
+    # The model's table fails the same way on a run without the model testbench
+    assert gather.main(["figures-rst", str(output), str(tmp_path / "figures.csv"), "--config", str(config),
+                        "--selection", "model"]) == 1
+    assert re.search(r"model\.\w+ at tt: not printed", capsys.readouterr().err)
+    assert not output.exists()
 
-def test_datasheet_figures_come_from_configured_benches():
+
+@pytest.mark.parametrize("selection", sorted(gather.SELECTIONS))
+def test_datasheet_figures_come_from_configured_benches(selection):
     benches = gather.bench_names(ROOT / "signoff" / "bablna.toml")
-    for bench, figure, _, unit, scale in gather.DATASHEET_FIGURES:
+    for bench, figure, _, unit, scale in gather.SELECTIONS[selection]:
         print(f"  {bench}.{figure} in {unit}")
         assert bench in benches and scale > 0
