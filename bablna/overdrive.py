@@ -1,6 +1,7 @@
 # Gain compression and collector-emitter headroom from a level sweep
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -8,13 +9,28 @@ import numpy as np
 
 from bablna import function, rawfile
 
-TONES = {"3g": 3e9, "6g": 6e9, "10g": 10e9}
 SMALL_DBM = -40
-LEVELS_DBM = (-30.5, -27.5, -24.5, -21.5, -18.5)
+LEVELS_DBM = (-30.5, -28.5, -26.5, -24.5, -22.5, -20.5, -18.5)
 RATED_DBM = -24.5
+VCE_LIMIT_V = 1.5
 WINDOW_S = 2e-9
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
+# A tone compressed by 5 dB still holds about 45 % of the output power, and a
+# tone that the run did not carry holds none
+TONE_SHARE = 0.1
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0}
+
+
+def tone_frequency(text):
+    """Frequency in Hz from a SPICE number such as 3g, 10G or 6e9."""
+    match = re.fullmatch(r"\s*([0-9.]+(?:e[+-]?[0-9]+)?)(t|g|meg|k|)(?:hz)?\s*", text.lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a tone frequency")
+    frequency = float(match.group(1)) * SCALES[match.group(2)]
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise ValueError(f"{text!r} is not a tone frequency")
+    return frequency
 
 
 def emf_amplitude(pin_dbm, source_ohm=SOURCE_OHM):
@@ -23,7 +39,12 @@ def emf_amplitude(pin_dbm, source_ohm=SOURCE_OHM):
 
 
 def tone_gain_db(time, voltage, frequency, pin_dbm):
+    """Gain of the tone over the last window, refused where the tone is not most of the output."""
     amplitude = function.tone_amplitudes(time, voltage, (frequency,), WINDOW_S)[0]
+    time = np.asarray(time, dtype=float)
+    window = np.asarray(voltage, dtype=float)[time >= time[-1] - WINDOW_S]
+    if amplitude**2 / 2 < TONE_SHARE * np.var(window):
+        raise ValueError(f"the output holds no {frequency / 1e9:g} GHz tone at {pin_dbm:g} dBm")
     return float(function.transducer_gain_db(amplitude, emf_amplitude(pin_dbm), SOURCE_OHM, LOAD_OHM))
 
 
@@ -51,20 +72,41 @@ def compression_point(levels, compression, vce):
     return float(p1db), float(max(np.max(vce[:k]), vce_at))
 
 
-def read_run(folder, tone, level):
-    path = Path(folder) / f"overdrive_{tone}_{level}.raw"
+def first_crossing(levels, values, limit):
+    """Level where values first reach limit, interpolated, or None if they never do."""
+    levels = np.asarray(levels, dtype=float)
+    values = np.asarray(values, dtype=float)
+    above = np.nonzero(values >= limit)[0]
+    if above.size == 0:
+        return None
+    k = above[0]
+    if k == 0:
+        return float(levels[0])
+    share = (limit - values[k - 1]) / (values[k] - values[k - 1])
+    return float(levels[k - 1] + share * (levels[k] - levels[k - 1]))
+
+
+def highest_up_to(levels, values, level):
+    """Largest of values at the sweep levels up to and including level."""
+    kept = [value for at, value in zip(levels, values, strict=True) if at <= level]
+    if not kept:
+        raise ValueError(f"no sweep level at or below {level:g} dBm")
+    return float(max(kept))
+
+
+def read_run(folder, level):
+    path = Path(folder) / f"overdrive_{level}.raw"
     plot = rawfile.read_raw(path).plot_with("vout")
     return plot["time"], plot["vout"], function.vce_vectors(plot)
 
 
-def sweep(folder, tone):
-    """Compression and highest Vce at each sweep level of one tone."""
-    frequency = TONES[tone]
-    time, voltage, _ = read_run(folder, tone, SMALL_DBM)
+def sweep(folder, frequency):
+    """Small-signal gain, then the compression and highest Vce at each sweep level."""
+    time, voltage, _ = read_run(folder, SMALL_DBM)
     small = tone_gain_db(time, voltage, frequency, SMALL_DBM)
     compression, peaks = [], []
     for level in LEVELS_DBM:
-        time, voltage, vectors = read_run(folder, tone, level)
+        time, voltage, vectors = read_run(folder, level)
         compression.append(small - tone_gain_db(time, voltage, frequency, level))
         peaks.append(function.highest_vce(vectors))
     return small, compression, peaks
@@ -72,29 +114,40 @@ def sweep(folder, tone):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
+    tone = os.environ.get("SIGNOFF_FTONE")
     if not folder:
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
+    if not tone:
+        print("SIGNOFF_FTONE is not set, so the run has no tone (give the row at = {ftone = ...})",
+              file=sys.stderr)
+        return 2
 
-    points, rated_vce = {}, []
     try:
-        for tone in TONES:
-            small, compression, peaks = sweep(folder, tone)
-            vce = [peak for _, peak in peaks]
-            points[tone] = compression_point(LEVELS_DBM, compression, vce)
-            rated_vce += [peak for level, (_, peak) in zip(LEVELS_DBM, peaks) if level <= RATED_DBM]
-            print(f"{tone}: small-signal gain {small:.2f} dB")
-            for level, drop, (device, peak) in zip(LEVELS_DBM, compression, peaks):
-                print(f"  {level} dBm: compression {drop:.2f} dB, highest Vce {peak:.3f} V in {device}")
-            print(f"  1 dB compression at {points[tone][0]:.2f} dBm, highest Vce up to it {points[tone][1]:.3f} V")
+        frequency = tone_frequency(tone)
+        small, compression, peaks = sweep(folder, frequency)
+        vce = [peak for _, peak in peaks]
+        p1db, vce_p1db = compression_point(LEVELS_DBM, compression, vce)
     except (OSError, ValueError) as error:
         print(f"overdrive: {error}", file=sys.stderr)
         return 1
 
-    figures = {f"p1db_{tone}_dbm": point[0] for tone, point in points.items()}
-    figures["p1db_min_dbm"] = min(point[0] for point in points.values())
-    figures["vce_p1db_v"] = max(point[1] for point in points.values())
-    figures["vce_max_v"] = max(rated_vce)
+    # Print the sweep
+    print(f"{frequency / 1e9:g} GHz: small-signal gain {small:.2f} dB")
+    for level, drop, (device, peak) in zip(LEVELS_DBM, compression, peaks):
+        print(f"  {level} dBm: compression {drop:.2f} dB, highest Vce {peak:.3f} V in {device}")
+    print(f"  1 dB compression at {p1db:.2f} dBm, highest Vce up to it {vce_p1db:.3f} V")
+    limit_level = first_crossing(LEVELS_DBM, vce, VCE_LIMIT_V)
+    if limit_level is None:
+        print(f"  highest Vce stays under {VCE_LIMIT_V} V up to {LEVELS_DBM[-1]} dBm")
+    else:
+        print(f"  highest Vce reaches {VCE_LIMIT_V} V at {limit_level:.2f} dBm")
+
+    figures = {
+        "p1db_dbm": p1db,
+        "vce_p1db_v": vce_p1db,
+        "vce_max_v": highest_up_to(LEVELS_DBM, vce, RATED_DBM),
+    }
     if not all(np.isfinite(value) for value in figures.values()):
         print("overdrive: a figure is not finite", file=sys.stderr)
         return 1

@@ -47,12 +47,15 @@ def run_deck(name, folder, **params):
     return folder
 
 
-def run_post(module, *arguments, folder=None):
-    """Run a bench's post script on a folder as signoff does, and echo what it printed."""
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
+def run_post(module, *arguments, folder=None, variables=None):
+    """Run a bench's post script on a folder as signoff does, and echo what it printed.
+
+    variables holds further SIGNOFF_ settings, such as a row's at parameters.
+    """
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
+    environment.update(variables or {})
     result = subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     print(f"  python3 -m {' '.join([module, *arguments])}: exit {result.returncode}")
