@@ -15,8 +15,10 @@ xrb3 vcc b3 vss rppd w=2u l=11.27u b=0
 * 10 emitters, the most one device takes, for the lowest re3 (2.9 ohm) at 0.3 mA per emitter
 xq3 vcc b3 e3 vss npn13G2 Nx=10
 
-* 183 ohm pull-down gives 3 mA at tt from an emitter near 0.55 V (2.1 mA slow_cold, 3.7 mA fast_cold)
-xrpd e3 vss vss rppd w=6u l=3.95u b=0
+* 215 ohm pull-down gives 2.65 mA at tt from an emitter near 0.57 V (1.8 mA slow_cold, 3.2 mA fast_cold).
+* The output's negative peaks clip at this current into R_pd and the load, and at fast_cold that sets
+* the 6 and 10 GHz compression points. 183 ohm let Q2's Vce reach 1.53 V before them
+xrpd e3 vss vss rppd w=6u l=4.69u b=0
 
 * 9.8 pF output block in two halves, since one cmim is limited to 8 pF. 5.4 ohm of reactance at 3 GHz against the 50 ohm load
 xcouta e3 rf_out cap_cmim w=57u l=57u

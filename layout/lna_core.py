@@ -24,7 +24,7 @@ SIZES = {
     "xcc3": dict(w=36.0, l=36.0),
     "xrb3": dict(w=2.0, l=11.27),
     "xq3": dict(nx=10),
-    "xrpd": dict(w=6.0, l=3.95),
+    "xrpd": dict(w=6.0, l=4.69),
     "xcouta": dict(w=57.0, l=57.0),
     "xcoutb": dict(w=57.0, l=57.0),
     # bias, leg A
