@@ -334,7 +334,11 @@ def read_runs(folder, config):
             raise GatherError(f"{bench_folder}: no runs")
         for name in names:
             corner, at, sample = run_place(name, corners, keys)
-            figures = printed_figures(bench_folder / name / "run.log")
+            # signoff logs a command testbench's output as command.log
+            log = bench_folder / name / "run.log"
+            if "command" in bench and not log.is_file():
+                log = bench_folder / name / "command.log"
+            figures = printed_figures(log)
             if "post" in bench:
                 for figure, values in printed_figures(bench_folder / name / "post.log").items():
                     figures.setdefault(figure, []).extend(values)
