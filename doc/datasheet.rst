@@ -13,21 +13,17 @@ top-level netlist with estimated wire loads.
 Source of the figures
 ---------------------
 
-The figures come from ``signoff run signoff/bablna.toml`` of 2026-12-23 on
-the extracted core (``build/signoff/bablna/spec/values.csv`` of that run),
-except the overdrive figures, which come from ``signoff sim
-signoff/bablna.toml overdrive`` of the same day after the rated input moved
-to -24.5 dBm, also on the extracted core. The area comes from ``signoff run
-signoff/lna_core.toml`` of that day. The S21 at 1 and 2.4 GHz and the curves
-come from a later ``signoff run signoff/bablna.toml`` of the same day, also on
-the extracted core. ``make results`` gathers that run into
+The figures come from ``signoff run signoff/bablna.toml -j 2`` of 2026-12-23
+on the extracted core with R_pd at 215 ohm (``build/signoff/bablna/spec/values.csv``
+of that run), and the area from ``signoff run signoff/lna_core.toml`` of that
+day. The curves come from the same run. ``make results`` gathers that run into
 ``doc/results.csv``, one line a row and corner, and ``doc/figures.csv``,
 which holds every figure that a testbench printed at every corner, with the
 mean and sigma over the mismatch samples. The latter also holds the figures
 that no row judges, such as the S21 below the band, the -40 dBm IIP3 and each
-tone's compression point. The model's figures come from ``signoff sim
-signoff/bablna.toml model --corner`` at each corner of the same day, which
-fits the model from the extracted core at that corner. The corners are:
+tone's compression point. The model's figures come from the model testbench
+of the same run, which fits the model from the extracted core at each corner.
+The corners are:
 
 .. list-table::
    :header-rows: 1
@@ -71,93 +67,93 @@ Electrical characteristics
      - fast_cold
    * - S11, worst from 3 to 10 GHz (dB)
      - at most -7
-     - -11.4
-     - -11.3
-     - -11.3
-     - -11.4
+     - -13.3
+     - -13.1
+     - -13.0
+     - -13.2
    * - S21, worst from 3 to 10 GHz (dB)
      - at least 13
-     - 17.6
-     - 16.2
-     - 15.4
-     - 19.3
-   * - S21 at 2.4 GHz, below the band (dB)
-     -
-     - 17.0
+     - 17.3
      - 16.0
      - 15.2
-     - 18.2
+     - 18.8
+   * - S21 at 2.4 GHz, below the band (dB)
+     -
+     - 16.8
+     - 15.8
+     - 15.0
+     - 18.1
    * - S21 at 1 GHz, below the band (dB)
      -
-     - 4.4
-     - 3.1
-     - 2.2
-     - 6.1
+     - 4.2
+     - 2.9
+     - 2.0
+     - 6.0
    * - Noise figure, worst from 3 to 10 GHz (dB)
      - at most 5.5
-     - 3.65
-     - 3.47
-     - 4.62
-     - 2.86
+     - 3.56
+     - 3.40
+     - 4.54
+     - 2.90
    * - Noise figure at 6 GHz (dB)
      - at most 4 (stretch)
-     - 2.93
-     - 2.66
-     - 3.62
-     - 2.26
+     - 2.89
+     - 2.62
+     - 3.58
+     - 2.23
    * - Rollett K, least from 0.1 to 30 GHz
      - above 1
-     - 8.97
-     - 12.1
-     - 13.0
-     - 4.32
+     - 2.64
+     - 3.08
+     - 3.76
+     - 1.68
    * - Edwards-Sinsky mu, least from 0.1 to 30 GHz
      - above 1
-     - 1.040
-     - 1.055
-     - 1.067
-     - 1.022
+     - 1.041
+     - 1.054
+     - 1.069
+     - 1.024
    * - Tone gain at 3, 6 and 10 GHz, -40 dBm per tone (dB)
      - at least 13
-     - 17.8
-     - 16.4
-     - 15.6
-     - 19.4
+     - 17.4
+     - 16.2
+     - 15.4
+     - 19.0
    * - Highest collector-emitter voltage with those tones (V)
      - at most 1.5
-     - 1.197
-     - 1.134
-     - 1.017
-     - 1.370
+     - 1.195
+     - 1.133
+     - 1.016
+     - 1.369
    * - Lowest collector-emitter voltage with those tones (V)
      - at least 0.4
-     - 0.723
-     - 0.714
-     - 0.480
-     - 0.776
+     - 0.722
+     - 0.713
+     - 0.479
+     - 0.771
    * - IIP3, 5.35 and 5.45 GHz at -30 dBm per tone (dBm)
      - at least -22
-     - -16.3
-     - -17.7
-     - -14.1
-     - -19.6
+     - -16.9
+     - -18.2
+     - -14.8
+     - -20.0
    * - IIP3 from -40 dBm tones, for comparison (dBm)
      -
-     - -15.4
-     - -16.7
-     - -13.6
-     - -18.4
+     - -16.0
+     - -17.4
+     - -14.4
+     - -18.7
    * - Currents 200 ns after a 1 us ramp, worst distance from final (%)
      - at most 2
      - 0.0001
-     - 0.00002
+     - 0.0001
      - 0.0002
-     - 0.00002
+     - 0
    * - The same behind a 22 pF source DC block (%)
      - at most 2
-     - 0.022
+     - 0.023
      - 0.030
-     - 0.022
+     - 0.023
      - 0.014
    * - Q1 current against 4.5 iref (%)
      - at most 10
@@ -173,32 +169,33 @@ Electrical characteristics
      - 4.7
    * - Supply power at 1.4 V, iref included (mW)
      - at most 15
-     - 14.3
+     - 13.7
      -
      -
      -
    * - IIP3 of the model, 5.40 and 5.41 GHz at -40 dBm per tone (dBm)
      - at least -22
+     - -14.9
+     - -16.8
      - -14.2
-     - -16.0
-     - -13.4
-     - -16.2
+     - -16.6
 
-The -30 dBm two-tone run is already compressed by up to 1.7 dB, so its IIP3
-reads lower than the one from -40 dBm tones. The row holds the lower one.
+The -30 dBm two-tone run is already compressed, so its IIP3 reads 0.4 to
+1.3 dB lower than the one from -40 dBm tones. The row holds the lower one.
 
 Large signals
 -------------
 
 The rated maximum input is -24.5 dBm, one tone anywhere in the band. Up to it
-no collector-emitter voltage exceeds 1.5 V at any corner, and the amplifier's
-1 dB compression point (the lowest of 3, 6 and 10 GHz) lies at or below it at
-every corner. Two or more tones with the same total power peak higher than one
-tone, so rate them by the single tone with the same peak. The overdrive
-testbench steps each tone in 3 dB steps and places each compression point
-between them. On the schematic at fast_cold and slow_hot (``signoff sim
-signoff/bablna.toml overdrive --schematic`` of 2026-12-23) this placed the
-points 0.3 to 0.6 dB lower than 2 dB steps over 40 ns did on the same day.
+no collector-emitter voltage exceeds 1.5 V at any corner, and none does up to
+each tone's own 1 dB compression point either. Two or more tones with the same
+total power peak higher than one tone, so rate them by the single tone with the
+same peak. The overdrive testbench runs each tone on its own, steps it in 2 dB
+from -30.5 to -18.5 dBm over 30 ns a level, and places each compression point
+between the steps. At fast_cold and 10 GHz, steps of 0.5 to 1.5 dB over 40 ns
+(ngspice on the extracted core) placed the point 0.03 dB higher and Q2's Vce
+up to it 1 mV higher. Each tone's run takes about 55 s at slow_hot and at
+fast_cold.
 
 .. list-table::
    :header-rows: 1
@@ -210,46 +207,42 @@ points 0.3 to 0.6 dB lower than 2 dB steps over 40 ns did on the same day.
      - slow_hot
      - fast_cold
    * - Input 1 dB compression at 3 GHz (dBm)
-     -
-     - -26.4
-     - -27.6
-     - -25.4
+     - at least -30
+     - -26.3
+     - -27.9
+     - -25.7
      - -27.5
    * - Input 1 dB compression at 6 GHz (dBm)
-     -
-     - -23.2
-     - -25.2
-     - -22.8
-     - -23.7
+     - at least -30
+     - -23.8
+     - -25.7
+     - -23.4
+     - -24.2
    * - Input 1 dB compression at 10 GHz (dBm)
-     -
-     - -24.0
-     - -26.4
-     - -23.9
-     - -23.7
-   * - Input 1 dB compression, lowest of the three (dBm)
-     - -30 to -24.5
-     - -26.4
-     - -27.6
-     - -25.4
-     - -27.5
+     - at least -30
+     - -25.0
+     - -27.0
+     - -24.7
+     - -24.8
    * - Highest Vce up to -24.5 dBm, any tone (V)
      - at most 1.5
-     - 1.248
-     - 1.174
-     - 1.067
-     - 1.477
+     - 1.246
+     - 1.173
+     - 1.065
+     - 1.492
    * - Highest Vce up to each tone's own 1 dB point (V)
-     - at most 1.5 (stretch)
-     - 1.238
-     - 1.162
-     - 1.062
-     - 1.513
+     - at most 1.5
+     - 1.236
+     - 1.160
+     - 1.059
+     - 1.478
 
-At 6 and 10 GHz the compression points lie above the rated input at most
-corners. At fast_cold Q2's Vce reaches 1.513 V before the 10 GHz gain is 1 dB
-down, so that stretch row is open. The rated input is set by the Vce limit,
-with 23 mV of margin at fast_cold.
+At fast_cold the 6 and 10 GHz compression points are set by the follower,
+which cuts off on the output's negative peaks at 3.2 mA into R_pd and the
+load. Q2's collector swings furthest there, and its Vce peaks in the first few
+nanoseconds of a tone, while CC2 and R_f2 restore Q2's base. The rated input
+is set by that peak at 10 GHz (1.492 V, 8 mV of margin). Q2's Vce reaches
+1.5 V near -24.3 dBm, so the sweep's next step, -22.5 dBm, cannot be rated.
 
 Macromodel
 ----------
@@ -288,34 +281,34 @@ and load the OSDI file with ``pre_osdi``.
      - fast_cold
    * - S21 at 6 GHz, transistors (dB)
      -
-     - 17.82
-     - 16.43
-     - 15.67
-     - 19.58
+     - 17.65
+     - 16.25
+     - 15.45
+     - 19.46
    * - S21 at 6 GHz, model (dB)
      -
-     - 17.72
-     - 16.33
-     - 15.58
-     - 19.51
+     - 17.56
+     - 16.15
+     - 15.37
+     - 19.40
    * - Magnitude of the S21 error at 6 GHz (dB)
      - at most 1
      - 0.09
-     - 0.10
      - 0.09
-     - 0.07
+     - 0.08
+     - 0.06
    * - Largest S21 error from 3 to 10 GHz (dB)
      - at most 1 (stretch)
-     - 0.30
-     - 0.23
-     - 0.20
-     - 0.44
+     - 0.29
+     - 0.22
+     - 0.19
+     - 0.43
    * - Largest S11 error from 3 to 10 GHz (dB)
      -
-     - 3.8
-     - 4.4
      - 3.7
-     - 2.4
+     - 4.2
+     - 3.6
+     - 2.3
    * - Noise figure at 6 GHz, transistors (dB)
      -
      - 2.89
@@ -324,40 +317,40 @@ and load the OSDI file with ``pre_osdi``.
      - 2.23
    * - Noise figure at 6 GHz, model (dB)
      -
-     - 2.80
+     - 2.81
      - 2.46
-     - 3.43
+     - 3.44
      - 2.18
    * - Magnitude of the noise figure error at 6 GHz (dB)
      - at most 0.5
      - 0.09
-     - 0.16
+     - 0.17
      - 0.14
      - 0.05
    * - IIP3, 5.35 and 5.45 GHz at -40 dBm, transistors (dBm)
      -
-     - -15.5
-     - -16.9
-     - -13.8
-     - -18.5
-   * - IIP3, 5.35 and 5.45 GHz at -40 dBm, model (dBm)
-     -
-     - -15.9
-     - -17.1
+     - -16.0
+     - -17.4
      - -14.4
      - -18.7
+   * - IIP3, 5.35 and 5.45 GHz at -40 dBm, model (dBm)
+     -
+     - -16.3
+     - -17.6
+     - -14.9
+     - -18.9
    * - Magnitude of the IIP3 error (dB)
      - at most 2
-     - 0.36
-     - 0.23
-     - 0.60
+     - 0.33
+     - 0.21
+     - 0.53
      - 0.22
    * - Gain compression of the model at -30.5 dBm, 3 / 6 / 10 GHz (dB)
      -
-     - 0.31 / 0.12 / 0.12
-     - 0.44 / 0.20 / 0.26
-     - 0.24 / 0.12 / 0.15
-     - 0.48 / 0.13 / 0.05
+     - 0.35 / 0.15 / 0.18
+     - 0.52 / 0.26 / 0.36
+     - 0.28 / 0.15 / 0.20
+     - 0.52 / 0.16 / 0.10
 
 The S11 error is large in dB only where S11 itself is small, below -15 dB.
 The fitted first stage at tt is gm1 = 31.8 mS, rb1 = 6.4 ohm, Cpi1 = 76 fF,
@@ -399,16 +392,16 @@ is 29 % low.
      - fast_cold
    * - S21, worst sample (dB)
      - at least 13
-     - 15.8
-     - 14.7
-     - 13.96
-     - 17.3
+     - 15.5
+     - 14.4
+     - 13.61
+     - 16.9
    * - S11, worst sample (dB)
      - at most -7
-     - -7.17
-     - -7.17
-     - -7.31
-     - -7.05
+     - -8.08
+     - -8.09
+     - -8.23
+     - -7.89
    * - Q1 current against 4.5 iref, worst sample (%)
      - at most 10
      - 30.1
@@ -422,9 +415,10 @@ is 29 % low.
      - 5.7
      -
 
-S21 keeps 0.96 dB above its limit at the worst sample, short of the 1 dB that
-the design aims for, and S11 keeps only 0.05 dB at fast_cold in the same
-sample. A separate 100-sample ``signoff sim`` of the sparams testbench at
+S21 keeps 0.61 dB above its limit at the worst sample, short of the 1 dB that
+the design aims for. The vss return took 0.14 dB of it and the follower's
+larger pull-down 0.21 dB (13.96, 13.82 and 13.61 dB at slow_hot). S11 keeps
+0.89 dB at fast_cold in the same sample. A separate 100-sample ``signoff sim`` of the sparams testbench at
 slow_hot on 2026-12-23, on the extracted core before the probed nets were
 brought to the core's level, put one sample under 14 dB (13.94 dB) and the
 rest at 14.51 dB or more. Q1's
@@ -508,8 +502,8 @@ Operating point at tt
      - 6.10 mA
      - 30 times iref, RE2 6.5 ohm, collector fed through 75 + 12 ohm
    * - Q3 (10-emitter npn13G2)
-     - 3.08 mA
-     - base fed from vcc through 1.5 kohm, R_pd 183 ohm
+     - 2.65 mA
+     - base fed from vcc through 1.5 kohm, R_pd 215 ohm
    * - bias legs
      - 0.20 mA
      - all of iref
@@ -525,17 +519,17 @@ Those that keep passives and transistors together move a sign-off corner with
 moved to the other supply with ``--at`` where needed. ``doc/crossings.csv``
 holds each row's value and signoff's verdict at each crossing.
 
-In the ``make crossings`` run of 2026-12-23 on the extracted core, every row
-was met at every crossing except these. The supply power reads 17.7 to 18.7 mW at 1.5 V; its
-limit is specified at 1.4 V and the typical corner only, but ``--corner``
-makes signoff judge every row at the crossing. With slow parts at 85 C and
-1.5 V the band's 1 dB compression point is -24.2 dBm, 0.3 dB above the rated
-input, so input_p1db misses there, while Vce stays at 1.27 V up to that
-point. The stretch row on Vce up to each tone's own compression point reads
-1.518 V with slow transistors and fast passives at -40 C and 1.5 V. The
-closest of the met rows are Q2's lowest Vce, 0.409 V with fast transistors,
-slow passives, 85 C and 1.3 V, and IIP3, -20.4 dBm with fast parts at -40 C
-and 1.3 V.
+In the ``make crossings`` run of 2026-12-23 on the extracted core, with R_pd
+at 215 ohm and before the model testbench was added, every row was met at
+every crossing except the supply power, which reads 17.0 to 18.0 mW at 1.5 V.
+Its limit is specified at 1.4 V and the typical corner only, but ``--corner``
+makes signoff judge every row at the crossing. The closest of the met rows are
+Q2's lowest Vce, 0.408 V with fast transistors, slow passives, 85 C and 1.3 V,
+Vce up to each tone's own compression point, 1.486 V at 10 GHz with slow
+transistors and fast passives at -40 C and 1.5 V, the input compression point,
+-29.0 dBm at 3 GHz with fast parts at -40 C and 1.3 V, and IIP3, -20.7 dBm at
+that crossing too. With slow parts at 85 C and 1.5 V the lowest compression
+point is -24.4 dBm and Vce up to it 1.266 V.
 
 Application notes
 -----------------
@@ -555,7 +549,8 @@ Application notes
   -2.6 dB (fast_cold) across the band. The mixer input sees a low-impedance
   driver rather than a 50 ohm match.
 - Keep 0.5 nH or less of supply inductance. The on-chip decoupling includes a
-  damped branch (29 pF behind 3 ohm) that holds K above 4 with that feed.
+  damped branch (29 pF behind 3 ohm) that holds K at 1.68 or more with that
+  feed and the testbenches' 100 pH ground return.
 
 What is not built yet
 ---------------------

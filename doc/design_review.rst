@@ -404,3 +404,33 @@ logs of the extracted core, by hand.
        there than at 100 MHz spacing, not lower.
      - test_record_of_part_periods_refused, doc/twotone_transistors.csv
 
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - Q2's Vce reaches 1.513 V at fast_cold up to the 10 GHz tone's own
+       1 dB compression point, and the row that held it was a stretch.
+       input_p1db had an upper limit of -24.5 dBm, which fails when
+       linearity improves (-24.2 dBm at slow parts, 85 C, 1.5 V).
+     - serious
+     - R_pd is 215 ohm, so the follower clips earlier at fast_cold and Q2's
+       Vce stays at 1.478 V or less up to each tone's compression point.
+       The Vce row is binding at every corner, and input_p1db keeps its
+       lower limit alone.
+     - overdrive_vce_each_tone, input_p1db, overdrive_vce
+   * - D3
+     - One overdrive run at slow_hot took about 10 of CI's 11.3 minutes on
+       one core.
+     - moderate
+     - The testbench runs once per tone, and with KLU, about 55 s a run.
+     - overdrive (run times in the datasheet)

@@ -134,3 +134,40 @@ now vss in the netlists and the layout's labels, with every substrate tie on
 it, and every testbench returns vss to the source's ground through 100 pH and
 0.1 ohm with the load on vss. At 100 pH the least K at fast_cold fell from
 4.32 to 1.47 (signoff sim of the sparams testbench, extracted core).
+
+Q2's Vce passed 1.5 V before the 10 GHz compression point
+---------------------------------------------------------
+
+At fast_cold the output's negative peaks clip where the follower cuts off, at
+3.7 mA into R_pd and the load (about -0.145 V), and that clip sets the 6 and
+10 GHz compression points. Q2's collector must swing about 0.3 V above its
+1.11 V DC level to drive the follower that far, and for the first few
+nanoseconds of a tone Q2's mean current dips while CC2 and R_f2 restore its
+base, so Q2's Vce reached 1.527 V before the 10 GHz gain was 1 dB down
+(extracted core, with the vss return). A larger L3 feed resistor lowered that
+peak by only 2.9 mV per ohm at fast_cold, against 7.5 mV per ohm off Q2's
+lowest Vce at slow_hot, so the 13 ohm needed would have taken vce_min under
+0.4 V. R_pd is now 215 ohm instead of 183 ohm. The follower clips at 3.2 mA,
+the 10 GHz compression point at fast_cold moves from -23.7 to -24.8 dBm, and
+Q2's Vce up to it is 1.478 V. S21 fell by 0.1 to 0.2 dB, IIP3 by 0.3 to
+0.6 dB, and the supply power by 0.6 mW at tt.
+
+The overdrive sweep had not settled
+-----------------------------------
+
+With 3 dB steps and 20 ns a level, the overdrive testbench placed the 10 GHz
+compression point at fast_cold 0.5 dB low (-25.3 against -24.8 dBm) and read
+Q2's Vce up to it 19 mV low. After a tone starts, the bias network takes about
+25 ns to settle, and the output amplitude was still rising at 20 ns. The
+testbench now steps 2 dB over 30 ns a level, which agrees within 0.03 dB and
+1 mV with 0.5 to 1.5 dB steps over 40 ns.
+
+The overdrive testbench set the run time of CI
+----------------------------------------------
+
+One run stepped three tones through six levels on one core, and took about
+10 minutes at slow_hot on the extracted core, most of CI's 11.3 minutes. The
+transient spent its time in ngspice's default sparse solver. The testbench now
+runs once per tone through the rows' at parameter, so signoff spreads the
+tones over cores, and it solves with KLU, which gave the same waveforms (within
+1 uV) about ten times faster. Each run takes about 55 s with the longer sweep.

@@ -16,34 +16,36 @@ The input match is a fourth-order LC ladder. The pad capacitor C1 and the choke 
 
 ## Results
 
-The figures below come from `signoff run signoff/bablna.toml` of 2026-12-23 on the extracted core, except the overdrive rows, which come from `signoff sim signoff/bablna.toml overdrive` of the same day, also on the extracted core, and the model rows, which come from `signoff sim signoff/bablna.toml model` at each corner of the same day, with the model fitted from the extracted core at that corner. Each is the worst of the four sign-off corners: tt (1.4 V, 27 C), slow_cold and slow_hot (hbt, res and cap wcs, 1.3 V, -40 and 85 C) and fast_cold (bcs, 1.5 V, -40 C). `doc/datasheet.rst` gives every corner.
+The figures below come from `signoff run signoff/bablna.toml -j 2` of 2026-12-23 on the extracted core, with the model fitted from the extracted core at each corner by the model testbench of the same run. Each is the worst of the four sign-off corners: tt (1.4 V, 27 C), slow_cold and slow_hot (hbt, res and cap wcs, 1.3 V, -40 and 85 C) and fast_cold (bcs, 1.5 V, -40 C). `doc/datasheet.rst` gives every corner.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| S11, 3 to 10 GHz | at most -7 dB | -11.3 dB | slow_hot | extracted |
-| S21, 3 to 10 GHz | at least 13 dB | 15.4 dB | slow_hot | extracted |
-| Noise figure, 3 to 10 GHz | at most 5.5 dB | 4.62 dB | slow_hot | extracted |
-| Rollett K, 0.1 to 30 GHz | above 1 | 4.32 | fast_cold | extracted |
-| Edwards-Sinsky mu, 0.1 to 30 GHz | above 1 | 1.022 | fast_cold | extracted |
+| S11, 3 to 10 GHz | at most -7 dB | -12.95 dB | slow_hot | extracted |
+| S21, 3 to 10 GHz | at least 13 dB | 15.2 dB | slow_hot | extracted |
+| Noise figure, 3 to 10 GHz | at most 5.5 dB | 4.54 dB | slow_hot | extracted |
+| Rollett K, 0.1 to 30 GHz | above 1 | 1.68 | fast_cold | extracted |
+| Edwards-Sinsky mu, 0.1 to 30 GHz | above 1 | 1.024 | fast_cold | extracted |
 | Start-up, 200 ns after a 1 us ramp | at most 2 % | 0.0002 % | slow_hot | extracted |
-| Supply power at 1.4 V | at most 15 mW | 14.3 mW | tt | extracted |
-| Tone gain at 3, 6 and 10 GHz | at least 13 dB | 15.6 dB | slow_hot | extracted |
-| Highest collector-emitter voltage with the tones | at most 1.5 V | 1.370 V | fast_cold | extracted |
-| S21 over 20 mismatch samples at every corner | at least 13 dB | 13.96 dB | slow_hot, sample 17 | extracted |
-| S11 over 20 mismatch samples at every corner | at most -7 dB | -7.05 dB | fast_cold, sample 17 | extracted |
-| IIP3 of the transistors, 5.35 and 5.45 GHz at -30 dBm per tone | at least -22 dBm | -19.6 dBm | fast_cold | extracted |
-| Highest Vce up to the rated input, -24.5 dBm | at most 1.5 V | 1.477 V | fast_cold | extracted |
-| Input 1 dB compression, lowest of 3, 6, 10 GHz | -30 to -24.5 dBm | -25.4 dBm | slow_hot | extracted |
-| IIP3 of the model, 5.40 and 5.41 GHz at -40 dBm per tone | at least -22 dBm | -16.2 dBm | fast_cold | model |
-| Model S21 error at 6 GHz | at most 1 dB | 0.10 dB | slow_cold | model and extracted |
-| Model IIP3 error, 5.35 and 5.45 GHz at -40 dBm per tone | at most 2 dB | 0.60 dB | slow_hot | model and extracted |
-| Model noise figure error at 6 GHz | at most 0.5 dB | 0.16 dB | slow_cold | model and extracted |
-| Model S21 error, 3 to 10 GHz, stretch | at most 1 dB | 0.44 dB | fast_cold | model and extracted |
-| S11, stretch | at most -10 dB | -11.3 dB | slow_hot | extracted |
-| Noise figure at 6 GHz, stretch | at most 4 dB | 3.62 dB | slow_hot | extracted |
+| Supply power at 1.4 V | at most 15 mW | 13.7 mW | tt | extracted |
+| Tone gain at 3, 6 and 10 GHz | at least 13 dB | 15.4 dB | slow_hot | extracted |
+| Highest collector-emitter voltage with the tones | at most 1.5 V | 1.369 V | fast_cold | extracted |
+| Lowest collector-emitter voltage with the tones | at least 0.4 V | 0.479 V | slow_hot | extracted |
+| S21 over 20 mismatch samples at every corner | at least 13 dB | 13.61 dB | slow_hot, sample 17 | extracted |
+| S11 over 20 mismatch samples at every corner | at most -7 dB | -7.89 dB | fast_cold, sample 17 | extracted |
+| IIP3 of the transistors, 5.35 and 5.45 GHz at -30 dBm per tone | at least -22 dBm | -20.0 dBm | fast_cold | extracted |
+| Highest Vce up to the rated input, -24.5 dBm | at most 1.5 V | 1.492 V | fast_cold, 10 GHz | extracted |
+| Highest Vce up to each tone's own 1 dB compression point | at most 1.5 V | 1.478 V | fast_cold, 10 GHz | extracted |
+| Input 1 dB compression at 3, 6 and 10 GHz | at least -30 dBm | -27.9 dBm | slow_cold, 3 GHz | extracted |
+| IIP3 of the model, 5.40 and 5.41 GHz at -40 dBm per tone | at least -22 dBm | -16.8 dBm | slow_cold | model |
+| Model S21 error at 6 GHz | at most 1 dB | 0.09 dB | slow_cold | model and extracted |
+| Model IIP3 error, 5.35 and 5.45 GHz at -40 dBm per tone | at most 2 dB | 0.53 dB | slow_hot | model and extracted |
+| Model noise figure error at 6 GHz | at most 0.5 dB | 0.17 dB | slow_cold | model and extracted |
+| Model S21 error, 3 to 10 GHz, stretch | at most 1 dB | 0.43 dB | fast_cold | model and extracted |
+| S11, stretch | at most -10 dB | -12.95 dB | slow_hot | extracted |
+| Noise figure at 6 GHz, stretch | at most 4 dB | 3.58 dB | slow_hot | extracted |
 | Core area | | 37,648 um2 (408.4 x 92.2 um) | | layout |
 
-The rated maximum input is -24.5 dBm, one tone. The verdict of the run is SIGNOFF OPEN, and `signoff run signoff/lna_core.toml` of the same day, which checks the drawn core's DRC, LVS and extraction and its own S21 row, ends SIGNOFF PASS. What stays open is listed with its reason in `signoff/pending`, which CI prints: band selection, and Q1's current over mismatch samples (30 % at the worst sample against the project's own 10 % row). Two margins are thinner than the design aims for: S21 keeps 0.96 dB over its limit at the worst mismatch sample, and S11 only 0.05 dB in that same sample.
+The rated maximum input is -24.5 dBm, one tone. It is the highest level of the overdrive sweep at which no collector-emitter voltage passes 1.5 V at any corner, and Q2's Vce at fast_cold and 10 GHz reaches 1.5 V near -24.3 dBm. The verdict of the run is SIGNOFF OPEN, and `signoff run signoff/lna_core.toml` of the same day, which checks the drawn core's DRC, LVS and extraction and its own S21 row, ends SIGNOFF PASS. What stays open is listed with its reason in `signoff/pending`, which CI prints: band selection, and Q1's current over mismatch samples (30 % at the worst sample against the project's own 10 % row). Two margins are thinner than the design aims for: S21 keeps 0.61 dB over its limit at the worst mismatch sample, and the highest Vce up to the rated input keeps 8 mV.
 
 ## Ports
 
@@ -66,9 +68,9 @@ make signoff    # the drawn core's DRC, LVS and extraction, then every testbench
 make test       # the measurement code's tests on small ngspice decks
 ```
 
-`make signoff` took 12 minutes on 8 cores on a fresh clone, most of it in the overdrive testbench on the extracted core.
+`signoff run signoff/bablna.toml -j 2` took 13 minutes on two cores, the model testbench included. The overdrive testbench runs once per tone, about 55 s each.
 
-Other targets: `make model` compiles the Verilog-A model `model/bablna.va` with OpenVAF into `build/bablna.osdi`, `make linearity` writes the model's IIP3 and input 1 dB compression point from 3 to 10 GHz at every corner to `doc/linearity.csv`, `make twotone-transistors` writes the extracted core's two-tone IIP3 at 5.40 and 5.41 GHz at tt, fast_cold and slow_hot, beside the model's, to `doc/twotone_transistors.csv` (about 7 and 3 minutes), `make layout` draws the core into `build/gds/lna_core.gds` and prints the resistance of its current-carrying paths, `make layout-picture` redraws `doc/img/lna_core_layout.png`, `make sizing` prints the first-stage sizing and the Friis noise budget, `make sim BENCH=noise CORNER=slow_hot` runs one testbench at one corner, `make plots` draws the datasheet curves from the last sign-off run, `make results` gathers that run into `doc/results.csv` (one line a row and corner) and `doc/figures.csv` (every figure that a testbench printed, at every corner), and `make crossings` runs every testbench through `signoff sim` at the thirteen crossings of the operating ranges and gathers signoff's figures and verdicts into `doc/crossings.csv`. It runs two simulations at once (`JOBS=4` runs four), and with four it took 23 minutes on the extracted core.
+Other targets: `make model` compiles the Verilog-A model `model/bablna.va` with OpenVAF into `build/bablna.osdi`, `make linearity` writes the model's IIP3 and input 1 dB compression point from 3 to 10 GHz at every corner to `doc/linearity.csv`, `make twotone-transistors` writes the extracted core's two-tone IIP3 at 5.40 and 5.41 GHz at tt, fast_cold and slow_hot, beside the model's, to `doc/twotone_transistors.csv` (about 7 and 3 minutes), `make layout` draws the core into `build/gds/lna_core.gds` and prints the resistance of its current-carrying paths, `make layout-picture` redraws `doc/img/lna_core_layout.png`, `make sizing` prints the first-stage sizing and the Friis noise budget, `make sim BENCH=noise CORNER=slow_hot` runs one testbench at one corner, `make plots` draws the datasheet curves from the last sign-off run, `make results` gathers that run into `doc/results.csv` (one line a row and corner) and `doc/figures.csv` (every figure that a testbench printed, at every corner), and `make crossings` runs every testbench through `signoff sim` at the thirteen crossings of the operating ranges and gathers signoff's figures and verdicts into `doc/crossings.csv`. It runs two simulations at once (`JOBS=4` runs four), and with two it took 21 minutes on the extracted core before the model testbench was added.
 
 To use the amplifier in your own deck, include `ip/lna.sp` and instantiate `lna rf_in rf_out iref vcc vss`. Do not name the ground net gnd, because ngspice takes a node of that name as node 0 in every subcircuit and any return impedance you give it is lost. Load the kit's corner libraries and the r3_cmc OSDI model that rppd needs.
 
