@@ -408,6 +408,10 @@ logs of the extracted core, by hand.
 Review of the drawn core
 ------------------------
 
+These cases came from reading the drawn core's netlists, its extracted
+netlist and a clean-clone sign-off run, and from 400 mismatch samples of the
+sparams testbench run outside CI.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 10 30 16
@@ -426,11 +430,56 @@ Review of the drawn core
      - R_pd is 215 ohm, so the follower clips earlier at fast_cold and Q2's
        Vce stays at 1.478 V or less up to each tone's compression point.
        The Vce row is binding at every corner, and input_p1db keeps its
-       lower limit alone.
+       lower limit alone. The earlier clip costs 0.1 to 0.2 dB of S21 and
+       0.3 to 0.6 dB of IIP3, and the worst mismatch sample's S21 margin
+       falls from 0.82 to 0.61 dB (signoff/pending). A larger L3 feed
+       resistor was tried first and would have taken vce_min under 0.4 V
+       at slow_hot.
      - overdrive_vce_each_tone, input_p1db, overdrive_vce
+   * - D2
+     - The -30 dBm two-tone peaks at -24 dBm, above the 6 GHz compression
+       point at fast_cold, so iip3_transistors reads about 1.2 dB under the
+       -40 dBm figure there.
+     - low
+     - The row keeps the stricter -30 dBm figure. The datasheet gives the
+       -40 dBm figure as the intercept and the -30 dBm figure as the IIP3 at
+       -30 dBm per tone, and the model's IIP3 is compared with the -40 dBm
+       figure.
+     - iip3_transistors, model_iip3_agreement, datasheet figure table
    * - D3
      - One overdrive run at slow_hot took about 10 of CI's 11.3 minutes on
        one core.
      - moderate
      - The testbench runs once per tone, and with KLU, about 55 s a run.
-     - overdrive (run times in the datasheet)
+     - overdrive, and CI's wall time
+   * - D4
+     - Over 400 samples S11 at fast_cold has a mean of -11.6 dB and a sigma
+       of 1.5 dB, so S11 over mismatch holds at about 3 sigma, set by Q1's
+       bias (sigma near 12 %).
+     - medium
+     - No change to the circuit yet, because the remedy (Q1's bias made
+       independent of the HBT's area draw) comes with band selection.
+       bias_stage1_mismatch stays pending with its three attempts, and the
+       datasheet gives each mismatch row's worst sample with the mean and
+       sigma of the sign-off run's 20 samples.
+     - s11_mismatch, bias_stage1_mismatch (pending), datasheet results table
+   * - D5
+     - The layout picture was 800 by 200 pixels with no block names.
+     - low
+     - The picture is 2400 pixels wide, with every block and pin named from
+       the drawn cell's instances and labels.
+     - make layout-picture
+   * - D6
+     - ngspice takes a node named gnd as node 0 in every subcircuit, so no
+       testbench could give the IP's ground a return impedance. With one
+       inductance shared by the IP, the source and the load, K fell to 0.42
+       at fast_cold with 20 pH.
+     - serious
+     - The ground port and net are vss in the netlists and the layout's
+       labels, with the substrate ties on it. Every testbench returns vss
+       through 100 pH and 0.1 ohm with the load on vss, and every row holds
+       (least K 1.47 at fast_cold). ``make ground-return`` sweeps the shared
+       inductance with the load off chip. K and mu stay above 1 at every
+       corner up to 10 pH and fall under 1 at fast_cold from 15 pH, and the
+       datasheet gives 10 pH as the limit for a test chip.
+     - every row, doc/ground_return.csv
