@@ -171,3 +171,55 @@ transient spent its time in ngspice's default sparse solver. The testbench now
 runs once per tone through the rows' at parameter, so signoff spreads the
 tones over cores, and it solves with KLU, which gave the same waveforms (within
 1 uV) about ten times faster. Each run takes about 55 s with the longer sweep.
+
+A deck named like a block replaced it
+-------------------------------------
+
+ngspice resolves ``.include`` from the working folder first. A model fit deck
+written as ``bias.sp`` in its run folder replaced ``ip/bias.sp`` and ngspice
+crashed. No file in a model run folder is named like one in ``ip/``.
+
+Self-heating bent the fitted nonlinearity
+-----------------------------------------
+
+A plain DC sweep of the bias read Q2's nVT near 22 mV, because the devices'
+self-heating follows the sweep. The model testbench now steps iref and the
+supply and takes a 50 MHz small-signal run at each step, so the fitted
+nonlinearity is the isothermal one that a 5.4 GHz two-tone sees.
+
+The supply and mirror nodes are not AC ground
+---------------------------------------------
+
+vcc moves by 10 to 18 % of c1 and the mirror node behind R_f2 by 35 to 100 %
+of b2, so a lumped fit that took them as ground missed the stage gains. The
+model holds a supply node with its decoupling and feed, and the mirror node
+as its impedance, and the fit reads element currents from copies of the
+drawn resistors and capacitors across their own voltages.
+
+Stage 2 fitted with a negative Cpi
+----------------------------------
+
+With Cmu2 at the outer base the fit gave a negative Cpi2. Cmu2 now sits at the
+inner base behind rb2, and Cpi2 comes out near 73 fF at tt.
+
+A polynomial stage 2 broke in transient
+---------------------------------------
+
+Stage 2's fitted polynomial turned non-monotonic near -68 mV, and the model's
+two-tone run failed at slow_cold. Stage 2 is now an exponential junction at
+its quiescent current behind its emitter resistance, and stage 1's polynomial
+current is bounded smoothly at zero.
+
+The model fault's first form broke the layout
+---------------------------------------------
+
+R_pd drawn ten times too long moved Q3 and broke b3's wiring in the layout
+script. The planted fault narrows R_pd to a tenth of its width instead, which
+DRC and LVS accept.
+
+A slow operating point at slow_hot
+----------------------------------
+
+gmin stepping through the 244 kohm R_bb chain took 30 s of each core run at
+slow_hot. The model testbench's core decks set rshunt to 1e12 ohm, which cut
+the run from 83 s to 23 s and moved the figures by 0.0002 dB.
