@@ -62,6 +62,9 @@ make test       # the measurement code's tests on small ngspice decks
 
 | Target | What it does |
 |---|---|
+| `make model` | compiles the Verilog-A model `model/bablna.va` with OpenVAF into `build/bablna.osdi`, which the model testbench loads |
+| `make linearity` | the model's IIP3 and input 1 dB compression point from 3 to 10 GHz at every corner, into `doc/linearity.csv` |
+| `make twotone-transistors` | the extracted core's two-tone IIP3 at 5.40 and 5.41 GHz at tt, fast_cold and slow_hot beside the model's, into `doc/twotone_transistors.csv` |
 | `make layout` | draws the core into `build/gds/lna_core.gds` and prints the resistance of its current-carrying paths |
 | `make layout-picture` | redraws `doc/img/lna_core_layout.png` |
 | `make sizing` | prints the first-stage sizing and the Friis noise budget |
@@ -80,9 +83,10 @@ To use the amplifier in your own deck, include `ip/lna.sp` and instantiate `lna 
 | Path | Contents |
 |---|---|
 | ip/ | one subcircuit a file: coil model, top level, core, first stage, second stage, follower, bias |
+| model/ | the Verilog-A model and the ngspice decks of its testbench: the fit decks on the extracted core and the model's own runs |
 | layout/ | the KLayout script that draws the core from the kit's PCells, and the one that draws its picture |
-| benches/ | ngspice testbenches: sparams, noise, startup, power, twotone, overdrive, function |
-| bablna/ | Python: sizing, ngspice raw reader, S-parameter, noise-figure, two-tone, overdrive and tone-gain measurement, plots, tables of signoff's figures |
+| benches/ | ngspice testbenches: sparams, noise, startup, power, twotone, overdrive, function, and the ground-return sweep's |
+| bablna/ | Python: sizing, ngspice raw reader, S-parameter, noise-figure, two-tone, overdrive and tone-gain measurement, the model's fit and testbench, plots, tables of signoff's figures |
 | tests/ | pytest tests, their decks in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the amplifier and of the drawn core, and the pending list |
 | crossings/ | the corners of passives against transistors, which include the configuration |
