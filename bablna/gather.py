@@ -438,12 +438,13 @@ def figure_sources(lines, config):
 
 
 def pick_source(sources, figure, bench):
-    # A row's own source first, then the bench's, where a model among its rows makes every figure the model's
+    # A row's own source first, then the bench's, where a model among its rows makes every figure the
+    # model's, except those the model testbench names as the transistors' own
     for found in (sources.get(f"{bench}.{figure}"), sources.get(bench)):
         if found and len(found) == 1:
             return next(iter(found))
         if found and "model" in found:
-            return "model"
+            return "extracted" if "transistors" in figure else "model"
     raise GatherError(f"{bench}.{figure}: no measured row of bench {bench} gives its source")
 
 

@@ -717,3 +717,16 @@ def test_datasheet_figures_come_from_configured_benches(selection):
     for bench, figure, _, unit, scale in gather.SELECTIONS[selection]:
         print(f"  {bench}.{figure} in {unit}")
         assert bench in benches and scale > 0
+
+
+def test_pick_source_of_model_figures():
+    sources = {"model": {"model", "model against extracted"}, "model.iip3_dbm": {"model"},
+               "sparams": {"extracted"}}
+    picked = {figure: gather.pick_source(sources, figure, bench) for bench, figure in [
+        ("model", "iip3_dbm"), ("model", "gm1_ms"), ("model", "iip3_transistors_dbm"),
+        ("model", "s21_transistors_db"), ("sparams", "s21_1ghz_db")]}
+    print(f"  {picked}")
+    assert picked == {"iip3_dbm": "model", "gm1_ms": "model", "iip3_transistors_dbm": "extracted",
+                      "s21_transistors_db": "extracted", "s21_1ghz_db": "extracted"}
+    with pytest.raises(gather.GatherError):
+        gather.pick_source(sources, "supply_mw", "startup")
