@@ -16,26 +16,31 @@ The input match is a fourth-order LC ladder. The pad capacitor C1 and the choke 
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-23 (`make signoff`, which runs `signoff/lna_core.toml` and then `signoff/bablna.toml`) on the extracted core, the same run that the datasheet's generated tables name. Each is the worst of the four sign-off corners: tt (1.4 V, 27 C), slow_cold and slow_hot (hbt, res and cap wcs, 1.3 V, -40 and 85 C) and fast_cold (bcs, 1.5 V, -40 C). `doc/datasheet.rst` gives every row at every corner.
+The figures below come from `make signoff` of 2026-12-23 on a fresh clone, which runs `signoff/lna_core.toml` and then `signoff/bablna.toml`, the same run that the datasheet's generated tables name. Each is the worst of the four sign-off corners: tt (1.4 V, 27 C), slow_cold and slow_hot (hbt, res and cap wcs, 1.3 V, -40 and 85 C) and fast_cold (bcs, 1.5 V, -40 C). `doc/datasheet.rst` gives every row at every corner.
 
-| Figure | Limit | Worst | Where |
-|---|---|---|---|
-| S11, 3 to 10 GHz | at most -7 dB | -12.9 dB | slow_hot |
-| S21, 3 to 10 GHz | at least 13 dB | 15.4 dB | slow_hot |
-| Noise figure, 3 to 10 GHz | at most 5.5 dB | 4.54 dB | slow_hot |
-| Rollett K, 0.1 to 30 GHz | above 1 | 1.47 | fast_cold |
-| Edwards-Sinsky mu, 0.1 to 30 GHz | above 1 | 1.021 | fast_cold |
-| Supply power at 1.4 V | at most 15 mW | 14.3 mW | tt |
-| S21 over 20 mismatch samples | at least 13 dB | 13.82 dB | slow_hot, sample 17 |
-| S11 over 20 mismatch samples | at most -7 dB | -7.88 dB | fast_cold, sample 17 |
-| IIP3 at -30 dBm per tone, 5.35 and 5.45 GHz | at least -22 dBm | -19.7 dBm | fast_cold |
-| Highest Vce up to the rated input, -24.5 dBm | at most 1.5 V | 1.491 V | fast_cold |
-| Input 1 dB compression, lowest of 3, 6, 10 GHz | -30 to -24.5 dBm | -25.3 dBm | slow_hot |
-| Q1 current over 20 mismatch samples | at most 10 % | 30.1 % (missed) | tt, sample 17 |
-| Model IIP3 and S21 agreement | | not measured | |
-| Core area | | 37,648 um2 (408.4 x 92.2 um) | |
+| Figure | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| S11, 3 to 10 GHz | at most -7 dB | -12.95 dB | slow_hot | extracted |
+| S21, 3 to 10 GHz | at least 13 dB | 15.22 dB | slow_hot | extracted |
+| Noise figure, 3 to 10 GHz | at most 5.5 dB | 4.54 dB | slow_hot | extracted |
+| Rollett K, 0.1 to 30 GHz | above 1 | 1.68 | fast_cold | extracted |
+| Edwards-Sinsky mu, 0.1 to 30 GHz | above 1 | 1.024 | fast_cold | extracted |
+| Start-up, 200 ns after a 1 us ramp | at most 2 % | 0.0002 % | slow_hot | extracted |
+| Supply power at 1.4 V | at most 15 mW | 13.7 mW | tt | extracted |
+| S21 over 20 mismatch samples | at least 13 dB | 13.61 dB | slow_hot, sample 17 | extracted |
+| S11 over 20 mismatch samples | at most -7 dB | -7.89 dB | fast_cold, sample 17 | extracted |
+| IIP3 at -30 dBm per tone, 5.35 and 5.45 GHz | at least -22 dBm | -20.0 dBm | fast_cold | extracted |
+| Highest Vce up to the rated input, -24.5 dBm | at most 1.5 V | 1.492 V | fast_cold, 10 GHz | extracted |
+| Highest Vce up to each tone's 1 dB compression point | at most 1.5 V | 1.478 V | fast_cold, 10 GHz | extracted |
+| Input 1 dB compression, 3, 6 and 10 GHz | at least -30 dBm | -27.9 dBm | slow_cold, 3 GHz | extracted |
+| Q1 current over 20 mismatch samples | at most 10 % | 30.1 % (missed) | tt, sample 17 | extracted |
+| IIP3 of the model, 5.40 and 5.41 GHz at -40 dBm per tone | at least -22 dBm | -16.8 dBm | slow_cold | model |
+| Model S21 error at 6 GHz | at most 1 dB | 0.09 dB | slow_cold | model against extracted |
+| Model IIP3 error, 5.35 and 5.45 GHz at -40 dBm per tone | at most 2 dB | 0.53 dB | slow_hot | model against extracted |
+| Model noise figure error at 6 GHz | at most 0.5 dB | 0.17 dB | slow_cold | model against extracted |
+| Core area | | 37,648 um2 (408.4 x 92.2 um) | | layout |
 
-All figures are on the extracted core, except the area, which comes from the layout. The run ends SIGNOFF OPEN, and the drawn core's own run (DRC, LVS, extraction and its S21 row) ends SIGNOFF PASS. What stays open is listed with its reason in `signoff/pending`, which CI prints: the Verilog-A model and its rows and fault, band selection, and Q1's current over mismatch samples. S21 keeps 0.82 dB over its limit at the worst mismatch sample, short of the 1 dB that the design aims for.
+The rated maximum input is -24.5 dBm, one tone. The run ends SIGNOFF OPEN, with bias_stage1_mismatch the only row that fails, and the drawn core's own run (DRC, LVS, extraction and its S21 row) ends SIGNOFF PASS. The planted faults are caught: a Via2 array left out of R_f2's strap (LVS), a ten-times L3 feed resistor (S21) and R_pd drawn at a tenth of its width (the model's IIP3). What stays open is listed with its reason in `signoff/pending`, which CI prints: band selection, Q1's current over mismatch samples, and the S21 margin at the worst mismatch sample (0.61 dB against the 1 dB that the design aims for).
 
 ## Ports
 
@@ -58,7 +63,7 @@ make signoff    # the drawn core's DRC, LVS and extraction, then every testbench
 make test       # the measurement code's tests on small ngspice decks
 ```
 
-`make signoff` took 12 minutes on 8 cores on a fresh clone, most of it in the overdrive testbench on the extracted core. `signoff run signoff/bablna.toml -j 2` took 21 minutes.
+`make signoff` took 5.4 minutes on 8 cores on a fresh clone with an empty HOME.
 
 | Target | What it does |
 |---|---|
