@@ -115,10 +115,10 @@ build/bablna.osdi: model/bablna.va
 
 # Records too long for CI, each written to doc/ with its failures
 linearity: setup layout model
-	$(PYTHON) -m bablna.records linearity
+	$(PYTHON) -m bablna.records linearity; status=$$?; $(PYTHON) -m bablna.records rst && exit $$status
 
 twotone-transistors: setup layout model
-	$(PYTHON) -m bablna.records twotone
+	$(PYTHON) -m bablna.records twotone; status=$$?; $(PYTHON) -m bablna.records rst && exit $$status
 
 layout-picture: setup layout
 	$(KLAYOUT) -r layout/picture.py
