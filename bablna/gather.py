@@ -12,6 +12,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from . import netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 
 VALUE_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -170,21 +172,24 @@ def sweep_notes(generator, parameter):
     ]
 
 
+def write_csv(path, comments, columns, lines):
+    """A CSV whose '# ' comment lines name its generator and sources above the header."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as file:
+        file.writelines(f"# {comment}\n" for comment in comments)
+        writer = csv.DictWriter(file, columns, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(lines)
+
+
 def write_table(path, lines, unjudged, notes=CROSSING_NOTES):
     comments = list(notes)
     if any(not line["row"] for line in lines):
         comments.append("a blank row and value mark a row that signoff measured nothing for; about names it")
     if unjudged:
         comments.append(f"no verdict, as signoff left no table.md: {' '.join(unjudged)}")
-
-    # Write comments, then the table
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as file:
-        file.writelines(f"# {comment}\n" for comment in comments)
-        writer = csv.DictWriter(file, COLUMNS, lineterminator="\n")
-        writer.writeheader()
-        writer.writerows(lines)
+    write_csv(path, comments, COLUMNS, lines)
 
 
 def print_summary(path, lines, folders):
@@ -312,13 +317,7 @@ def write_results(path, results, folder, run):
         "a line without a corner is a row that signoff measured nothing for, or, without a status, "
         "a figure of the whole run from its report.json",
     ]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as file:
-        file.writelines(f"# {comment}\n" for comment in comments)
-        writer = csv.DictWriter(file, RESULT_COLUMNS, lineterminator="\n")
-        writer.writeheader()
-        writer.writerows(results)
+    write_csv(path, comments, RESULT_COLUMNS, results)
 
 
 FIGURE_COLUMNS = ["bench", "figure", "corner", "at", "value", "samples", "least", "greatest", "mean", "sigma",
@@ -511,13 +510,7 @@ def write_figures(path, results, folder, run):
         "each sample printed one value; rows names the rows that judge the figure, and a blank marks one "
         "that only the datasheet reads",
     ]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as file:
-        file.writelines(f"# {comment}\n" for comment in comments)
-        writer = csv.DictWriter(file, FIGURE_COLUMNS, lineterminator="\n")
-        writer.writeheader()
-        writer.writerows(results)
+    write_csv(path, comments, FIGURE_COLUMNS, results)
 
 
 # reStructuredText tables for the datasheet, from the CSVs of make results
@@ -734,15 +727,12 @@ def write_text(path, text):
     path.write_text(text)
 
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
 def spice_number(text):
-    """A SPICE value such as 10p, 0.5n or 1e-11, as a float."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
-        raise GatherError(f"{text!r} is no SPICE number")
-    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+    """A SPICE value such as 10p, 0.5n or 1e-11, as a float; units after the scale are refused."""
+    try:
+        return netlist.si_value(text, units=False)
+    except netlist.NetlistError as error:
+        raise GatherError(str(error)) from None
 
 
 def sweep_point(line, parameter):

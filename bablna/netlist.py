@@ -100,9 +100,10 @@ def read_subckt(text, name):
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
-def si_value(text):
-    """A SPICE number such as 1.86e-15, 36u or 1.5k."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+def si_value(text, units=True):
+    """A SPICE number such as 1.86e-15, 36u or 1.5k, with trailing unit letters only where units is set."""
+    pattern = r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?" + ("[a-z]*" if units else "")
+    match = re.fullmatch(pattern, text.strip().lower())
     if not match:
         raise NetlistError(f"not a number: {text!r}")
     return float(match[1]) * SI.get(match[2], 1.0)

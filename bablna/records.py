@@ -78,13 +78,8 @@ def transistor_twotone(folder):
 
 def write(path, comments, columns, rows):
     path = ROOT / path
-    with path.open("w", newline="") as file:
-        for line in comments:
-            file.write(f"# {line}\n")
-        writer = csv.DictWriter(file, fieldnames=columns, lineterminator="\n")
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({k: (f"{v:.3f}" if isinstance(v, float) else v) for k, v in row.items()})
+    gather.write_csv(path, comments, columns,
+                     [{k: (f"{v:.3f}" if isinstance(v, float) else v) for k, v in row.items()} for row in rows])
     print(f"wrote {path}")
 
 
