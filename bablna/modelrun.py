@@ -8,10 +8,9 @@ from pathlib import Path
 
 from . import netlist
 from .rawfile import read_raw
-from .spice import ROOT, kit_models
+from .spice import ROOT, write_spiceinit
 
 DECKS = ROOT / "model"
-SOURCE = DECKS / "bablna.va"
 
 # Nets of the core that the fit probes, and the marker that proves which core ran
 CORE_NETS = ("b1", "bias1", "c1", "b2", "nb", "e2a", "e2b", "c2", "b3", "e3", "rf_out", "vcc", "vss")
@@ -140,11 +139,6 @@ def prepare(folder, header, netlist_path, temp_c):
     (folder / "replicas.spice").write_text(replica_lines(groups))
     write_spiceinit(folder)
     return groups
-
-
-def write_spiceinit(folder):
-    osdi = kit_models() / "osdi" / "r3_cmc.osdi"
-    (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
 
 
 # A run folder must hold no file named like one of ip/, because ngspice looks
