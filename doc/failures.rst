@@ -223,3 +223,12 @@ A slow operating point at slow_hot
 gmin stepping through the 244 kohm R_bb chain took 30 s of each core run at
 slow_hot. The model testbench's core decks set rshunt to 1e12 ohm, which cut
 the run from 83 s to 23 s and moved the figures by 0.0002 dB.
+
+The output vector lost its name with the vss return
+---------------------------------------------------
+
+Once the output was read across the load as v(rf_out) - v(vss), ngspice
+wrote the difference without a voltage type, as vout rather than v(vout), and
+the tone, overdrive and two-tone posts found no output. The testbenches and
+posts now read vout, and the test decks write their output the same way,
+across a vss node.
