@@ -26,7 +26,8 @@ xlna rf_in rf_out iref vcc vss lna
 set num_threads=1
 save none
 save v(rf_out) v(vss) v(vcc) v(xlna.xcore.c1) v(xlna.c2) v(xlna.xcore.e2a) v(xlna.xcore.e2b)
-+ v(xlna.xcore.e3) v(xlna.xcore.na) v(xlna.xcore.nb) v(xlna.xcore.neb) v(xlna.xcore.neb2)
++ v(xlna.xcore.e3) v(xlna.xcore.nb) v(xlna.xcore.neb) v(xlna.xcore.neb2)
++ v(xlna.xcore.tail) v(xlna.xcore.ns) v(xlna.xcore.nr) v(xlna.xcore.kick) v(xlna.xcore.ktail)
 tran 1p 10n 0 1p
 
 * output across the mixer's load
@@ -37,9 +38,12 @@ let vce_q1 = v(xlna.xcore.c1) - v(vss)
 let vce_q2a = v(xlna.c2) - v(xlna.xcore.e2a)
 let vce_q2b = v(xlna.c2) - v(xlna.xcore.e2b)
 let vce_q3 = v(vcc) - v(xlna.xcore.e3)
-let vce_qa = v(xlna.xcore.na) - v(vss)
+let vce_qs = v(xlna.xcore.ns) - v(xlna.xcore.tail)
+let vce_qr = v(xlna.xcore.nr) - v(xlna.xcore.tail)
+let vce_qk = v(xlna.xcore.kick) - v(xlna.xcore.ktail)
+let vce_qkr = v(vcc) - v(xlna.xcore.ktail)
 let vce_qb = v(xlna.xcore.nb) - v(xlna.xcore.neb)
 let vce_qb2 = v(xlna.xcore.nb) - v(xlna.xcore.neb2)
-write function.raw vout vce_q1 vce_q2a vce_q2b vce_q3 vce_qa vce_qb vce_qb2
+write function.raw vout vce_q1 vce_q2a vce_q2b vce_q3 vce_qs vce_qr vce_qk vce_qkr vce_qb vce_qb2
 .endc
 .end

@@ -29,7 +29,8 @@ xlna rf_in rf_out iref vcc vss lna
 set num_threads=1
 save none
 save v(rf_out) v(vss) v(vcc) v(xlna.xcore.c1) v(xlna.c2) v(xlna.xcore.e2a) v(xlna.xcore.e2b)
-+ v(xlna.xcore.e3) v(xlna.xcore.na) v(xlna.xcore.nb) v(xlna.xcore.neb) v(xlna.xcore.neb2)
++ v(xlna.xcore.e3) v(xlna.xcore.nb) v(xlna.xcore.neb) v(xlna.xcore.neb2)
++ v(xlna.xcore.tail) v(xlna.xcore.ns) v(xlna.xcore.nr) v(xlna.xcore.kick) v(xlna.xcore.ktail)
 
 * -40 dBm for the small-signal gain, then 2 dB steps through the 1 dB compression
 * point to 6 dB above the rated maximum input, -24.5 dBm, each read over the last
@@ -44,11 +45,14 @@ foreach level -40 -30.5 -28.5 -26.5 -24.5 -22.5 -20.5 -18.5
   let vce_q2a = v(xlna.c2) - v(xlna.xcore.e2a)
   let vce_q2b = v(xlna.c2) - v(xlna.xcore.e2b)
   let vce_q3 = v(vcc) - v(xlna.xcore.e3)
-  let vce_qa = v(xlna.xcore.na) - v(vss)
+  let vce_qs = v(xlna.xcore.ns) - v(xlna.xcore.tail)
+  let vce_qr = v(xlna.xcore.nr) - v(xlna.xcore.tail)
+  let vce_qk = v(xlna.xcore.kick) - v(xlna.xcore.ktail)
+  let vce_qkr = v(vcc) - v(xlna.xcore.ktail)
   let vce_qb = v(xlna.xcore.nb) - v(xlna.xcore.neb)
   let vce_qb2 = v(xlna.xcore.nb) - v(xlna.xcore.neb2)
   set name = "overdrive_{$level}.raw"
-  write $name vout vce_q1 vce_q2a vce_q2b vce_q3 vce_qa vce_qb vce_qb2
+  write $name vout vce_q1 vce_q2a vce_q2b vce_q3 vce_qs vce_qr vce_qk vce_qkr vce_qb vce_qb2
 end
 .endc
 .end

@@ -1,15 +1,17 @@
 bablna start-up, 1 us supply ramp
 .include ../ip/lna.sp
 
-* supply and reference ramp together from zero over 1 us
-vsup sup 0 pwl(0 0 1u {vdd})
+* supply and reference ramp together from zero, over 1 us unless a row sets it
+.param ramp=1u
+.csparam ramp={ramp}
+vsup sup 0 pwl(0 0 {ramp} {vdd})
 lsup sup sup_r 0.5n
 rsup sup_r vcc 0.5
 
 * IP ground back to the source's ground through bond wire and package
 lvss vss vss_r 100p
 rvss vss_r 0 0.1
-biref 0 iref_pin i = 200u*(temper + 273.15)/300.15*min(time/1u, 1)
+biref 0 iref_pin i = 200u*(temper + 273.15)/300.15*min(time/{ramp}, 1)
 viref iref_pin iref 0
 
 * quiet 50 ohm source behind its DC block, mixer load
@@ -30,22 +32,27 @@ xrl1 rl1_in 0 0 rppd w=2u l=1.66u b=0
 .control
 set num_threads=1
 save none
-save v(sup) i(vsup) i(viref) i(vrl1) v(vcc) v(iref) v(vss) v(xlna.xcore.c1) v(xlna.xcore.e3) v(xlna.xcore.na)
-+ v(xlna.xcore.neb) v(xlna.xcore.neb2) l.xlna.xl3.lcore#branch
+save v(sup) i(vsup) i(viref) i(vrl1) v(vcc) v(iref) v(vss) v(xlna.xcore.c1) v(xlna.xcore.e3)
++ v(xlna.xcore.neb) v(xlna.xcore.neb2) v(xlna.xcore.ref) v(xlna.xcore.tail) v(xlna.xcore.ktail)
++ l.xlna.xl3.lcore#branch
 tran 0.5n 3u 0 1n
 
 * Each current 200 ns after the ramp against its value at 3 us: Q1 through
-* RL1's drop, Q2 through L3, Q3 through its pull-down, the references through
-* their feed and emitter resistors
+* RL1's drop, Q2 through L3, Q3 through its pull-down, leg B through its
+* emitter resistors, and the servo's share, pair and kick pair through the
+* reference resistor and their tails
 let drop_q1 = v(vcc) - v(xlna.xcore.c1)
 let current_q2 = abs(l.xlna.xl3.lcore#branch)
 let drop_q3 = v(xlna.xcore.e3) - v(vss)
-let drop_qa = v(iref) - v(xlna.xcore.na)
 let drop_qb = v(xlna.xcore.neb) - v(vss)
 let drop_qb2 = v(xlna.xcore.neb2) - v(vss)
+let drop_share = v(vcc) - v(xlna.xcore.ref)
+let drop_pair = v(xlna.xcore.tail) - v(vss)
+let drop_kick = v(xlna.xcore.ktail) - v(vss)
+let early_time = ramp + 200n
 let worst = 0
-foreach name drop_q1 current_q2 drop_q3 drop_qa drop_qb drop_qb2
-  meas tran early find $name at=1.2u
+foreach name drop_q1 current_q2 drop_q3 drop_qb drop_qb2 drop_share drop_pair drop_kick
+  meas tran early find $name at=$&early_time
   meas tran final find $name at=3u
   let error = 100*abs(early/final - 1)
   echo "$name $&early $&final $&error"
