@@ -76,180 +76,249 @@ def single(probe, name):
     return float(np.real(probe.group(name))[0])
 
 
-def fit(raws):
-    """Every parameter of the model, and a report of the fit, from the fit deck's runs."""
-    params, report = {}, {}
-    op = Probe(raws["fit_op.raw"].plots[0])
+def bias_current(name, value):
+    if not value > 0:
+        raise FitError(f"{name} at the operating point is {value:.4g} A, not positive")
+    return value
 
-    # Read the bias currents from the copies of the drawn resistors
-    ic1 = single(op, "rl1")
-    ib1 = float(np.real(op.coil("xl2"))[0])
-    ic2 = float(np.real(op.coil("xl3"))[0])
-    ib2 = -single(op, "rf2")
-    iq3 = single(op, "rpd")
-    ib3 = -single(op, "rb3")
-    for name, value in (("Ic1", ic1), ("Ib1", ib1), ("Ic2", ic2), ("Ib2", ib2), ("Iq3", iq3), ("Ib3", ib3)):
-        if not value > 0:
-            raise FitError(f"{name} at the operating point is {value:.4g} A, not positive")
-    params.update(ic1=ic1, beta1=ic1 / ib1, ic2=ic2, beta2=ic2 / ib2, iq3=iq3, beta3=iq3 / ib3 - 1)
-    report.update(ic1_ma=1e3 * ic1, ic2_ma=1e3 * ic2, iq3_ma=1e3 * iq3)
 
-    # Take each resistance at 10 MHz, far below any pole of its own
-    low = Probe(raws["fit_low.raw"].plots[0])
+class FitRuns:
+    """The fit deck's runs, with the small signal cut to the fit band."""
 
-    def resistance(name):
+    def __init__(self, raws):
+        self.op = Probe(raws["fit_op.raw"].plots[0])
+        self.low = Probe(raws["fit_low.raw"].plots[0])
+        self.ac = Probe(raws["fit_ac.raw"].plots[0])
+        frequency = np.real(self.ac.plot["frequency"])
+        self.band = (frequency >= FIT_BAND[0] * 0.999) & (frequency <= FIT_BAND[1] * 1.001)
+        if np.count_nonzero(self.band) < 8:
+            raise FitError("the fit band holds fewer than 8 frequencies")
+        self.frequency = frequency[self.band]
+        self.w = 2 * np.pi * self.frequency
+        self.iref_steps = [(Probe(o), Probe(a))
+                           for o, a in zip(raws["fit_iref_op.raw"].plots, raws["fit_iref_ac.raw"].plots)]
+        self.vdd_steps = [(Probe(o), Probe(a))
+                          for o, a in zip(raws["fit_vdd_op.raw"].plots, raws["fit_vdd_ac.raw"].plots)]
+
+    def node(self, level, net):
+        return self.ac.v(level, net)[self.band]
+
+    def group(self, name):
+        return self.ac.group(name)[self.band]
+
+    def coil(self, name):
+        return self.ac.coil(name)[self.band]
+
+    def resistance(self, name):
+        """A copied resistor at 10 MHz, far below any pole of its own."""
         level, first, second, _ = GROUPS[name]
-        drop = low.v(level, first)[0] - low.v(level, second)[0]
-        return float(np.real(drop / low.group(name)[0]))
+        drop = self.low.v(level, first)[0] - self.low.v(level, second)[0]
+        return float(np.real(drop / self.low.group(name)[0]))
 
-    for name in ("rl1", "rf2", "rb3", "rpd", "rs3", "rl3", "rdamp"):
-        params[name] = resistance(name)
-    params["re2"] = 1 / (1 / resistance("re2a") + 1 / resistance("re2b"))
-    positive(params, ("rl1", "rf2", "rb3", "rpd", "rs3", "rl3", "rdamp", "re2"), "resistor")
-
-    # Take the small signal across the fit band
-    ac = Probe(raws["fit_ac.raw"].plots[0])
-    frequency = np.real(ac.plot["frequency"])
-    band = (frequency >= FIT_BAND[0] * 0.999) & (frequency <= FIT_BAND[1] * 1.001)
-    if np.count_nonzero(band) < 8:
-        raise FitError("the fit band holds fewer than 8 frequencies")
-    w = 2 * np.pi * frequency[band]
-
-    def node(level, net):
-        return ac.v(level, net)[band]
-
-    def group(name):
-        return ac.group(name)[band]
-
-    for name in ("cc2", "cc3", "cout", "cl3", "cvcc", "cdamp", "cf"):
+    def capacitance(self, name):
         level, first, second, _ = GROUPS[name]
-        values, _ = modelfit.fit_capacitance(w, node(level, first) - node(level, second), group(name))
-        params[name] = values["c"]
-    positive(params, ("cc2", "cc3", "cout", "cl3", "cvcc", "cdamp"), "capacitor")
-    cf = params.pop("cf")
+        values, _ = modelfit.fit_capacitance(self.w, self.node(level, first) - self.node(level, second),
+                                             self.group(name))
+        return values["c"]
 
-    # Fit the coils to their own impedance, C1 and the bias node to their currents
-    rf_in, bias1, b1 = node("top", "rf_in"), node("core", "bias1"), node("core", "b1")
-    il1, il2, il3 = ac.coil("xl1")[band], ac.coil("xl2")[band], ac.coil("xl3")[band]
-    params["l1"], rms = modelfit.fit_coil(frequency[band], (rf_in - bias1) / il1)
+
+def input_matching(runs):
+    """The ladder of section 2.1: C1, L1 to the decoupled bias node, and L2 to the first base."""
+    params = {}
+
+    # Fit the coils to their own impedance
+    rf_in, bias1, b1 = runs.node("top", "rf_in"), runs.node("core", "bias1"), runs.node("core", "b1")
+    il1, il2 = runs.coil("xl1"), runs.coil("xl2")
+    params["l1"], rms = modelfit.fit_coil(runs.frequency, (rf_in - bias1) / il1)
     check("coil", rms)
-    params["l2"], rms = modelfit.fit_coil(frequency[band], (rf_in - b1) / il2)
+    params["l2"], rms = modelfit.fit_coil(runs.frequency, (rf_in - b1) / il2)
     check("coil", rms)
-    vccl3, nl3 = node("top", "vcc_l3"), node("top", "nl3")
-    params["l3"], rms = modelfit.fit_coil(frequency[band], (vccl3 - nl3) / il3)
-    check("coil", rms)
-    source = (1 - ac.absolute("p1")[band]) / SOURCE_OHM
-    values, rms = modelfit.fit_capacitance(w, rf_in, source - il1 - il2, "cpad")
+
+    # Fit C1 and the bias node to their currents
+    source = (1 - runs.ac.absolute("p1")[runs.band]) / SOURCE_OHM
+    values, rms = modelfit.fit_capacitance(runs.w, rf_in, source - il1 - il2, "cpad")
     check("ladder", rms)
     params.update(values)
-    values, rms = modelfit.fit_shunt(w, bias1, il1, ("gbias1", "cdec"))
+    values, rms = modelfit.fit_shunt(runs.w, bias1, il1, ("gbias1", "cdec"))
     check("ladder", rms)
     params.update(values)
-    positive(params, ("l1", "l2", "l3", "cpad", "gbias1", "cdec"), "ladder")
+    positive(params, ("l1", "l2", "cpad", "gbias1", "cdec"), "ladder")
+    return params, {}
 
-    # Fit the testbench's supply feed, which the model's supply node returns to
-    values, rms = modelfit.fit_feed(w, ac.absolute("vcc")[band], -ac.i("lsup")[band])
-    check("feed", rms)
-    params.update(values)
-    positive(params, ("rfeed", "lfeed"), "feed")
 
-    # Fit stage 1 in its CF loop, from the b1 admittance and v(c1)/v(b1) together
-    c1, b2, vcc = node("core", "c1"), node("core", "b2"), node("core", "vcc")
-    values, rms = modelfit.fit_stage1(w, b1, c1, il2, group("rl1"), group("cc2"), params["beta1"])
+def first_stage(runs):
+    """Stage 1 of section 2.2 in its CF loop, with RL1 and its nonlinearity."""
+    ic1 = bias_current("Ic1", single(runs.op, "rl1"))
+    ib1 = bias_current("Ib1", float(np.real(runs.op.coil("xl2"))[0]))
+    params = {"ic1": ic1, "beta1": ic1 / ib1, "rl1": runs.resistance("rl1")}
+    positive(params, ("rl1",), "resistor")
+    cf = runs.capacitance("cf")
+
+    # Fit the b1 admittance and v(c1)/v(b1) together
+    b1, c1 = runs.node("core", "b1"), runs.node("core", "c1")
+    values, rms = modelfit.fit_stage1(runs.w, b1, c1, runs.coil("xl2"), runs.group("rl1"), runs.group("cc2"),
+                                      params["beta1"])
     check("stage1", rms)
     positive(values, ("rb1", "cpi1", "cbc", "gm1"), "stage 1")
     params.update(values)
-    report.update(stage1_misfit=rms)
+    report = {"ic1_ma": 1e3 * ic1, "cf_ff": 1e15 * cf, "stage1_misfit": rms}
 
-    # Fit stage 2 behind CC2, with its emitter node and L3 load
-    e2 = (node("core", "e2a") + node("core", "e2b")) / 2
-    c2 = node("core", "c2")
-    values, rms = modelfit.fit_stage2(w, b2, e2, c2, group("cc2"), group("rf2"),
-                                      group("re2a") + group("re2b"), group("rs3"), group("cc3"),
-                                      params["beta2"])
-    check("stage2", rms)
-    positive(values, ("rb2", "cpi2", "cmu2", "gm2"), "stage 2")
-    params.update(values)
-    report.update(stage2_misfit=rms)
-
-    # Fit the follower and the output node
-    b3, e3, out = node("core", "b3"), node("core", "e3"), node("core", "rf_out")
-    values, rms = modelfit.fit_follower(w, b3, e3, vcc, group("cc3"), group("rb3"), group("rpd"),
-                                        group("cout"), params["beta3"])
-    check("follower", rms)
-    positive(values, ("cpi3", "ge3"), "follower")
-    params.update(values)
-    values, rms = modelfit.fit_capacitance(w, out, group("cout") - out / SOURCE_OHM, "co")
-    check("output", rms)
-    params.update(values)
-
-    # Fit the mirror node behind R_f2 at the 10 and 100 MHz tone spacings
-    spot = [int(np.argmin(np.abs(np.real(low.plot["frequency"]) - f))) for f in SPACINGS_HZ]
-    w_low = 2 * np.pi * np.real(low.plot["frequency"])[spot]
-    impedance = (low.v("core", "nb") / low.group("rf2"))[spot]
-    values, rms = modelfit.fit_bias_node(w_low, impedance)
-    check("mirror node", rms)
-    positive(values, ("rnb", "lnb"), "mirror node")
-    params.update(values)
-
-    # Take both stages' isothermal nonlinearity from the iref steps
-    steps = [(Probe(o), Probe(a)) for o, a in zip(raws["fit_iref_op.raw"].plots, raws["fit_iref_ac.raw"].plots)]
-    currents1, slopes1, currents2, slopes2 = [], [], [], []
-    for step_op, step_ac in steps:
+    # Take the isothermal nonlinearity from the iref steps
+    currents, slopes = [], []
+    for step_op, step_ac in runs.iref_steps:
         w_step = 2 * np.pi * float(np.real(step_ac.plot["frequency"][0]))
         vb1, vc1 = step_ac.v("core", "b1")[0], step_ac.v("core", "c1")[0]
         inner = vb1 / (1 + params["rb1"] * (params["gm1"] / params["beta1"] + 1j * w_step * params["cpi1"]))
         collector = (step_ac.group("rl1")[0] - step_ac.group("cc2")[0]
                      - 1j * w_step * (params["cl"] * vc1 + params["cbc"] * (vc1 - vb1)))
-        currents1.append(single(step_op, "rl1"))
-        slopes1.append(float(np.real(collector / inner)))
-        vbe2 = step_ac.v("core", "b2")[0] - (step_ac.v("core", "e2a")[0] + step_ac.v("core", "e2b")[0]) / 2
-        collector2 = -(step_ac.group("rs3")[0] + step_ac.group("cc3")[0])
-        currents2.append(float(np.real(step_op.coil("xl3"))[0]))
-        slopes2.append(float(np.real(collector2 / vbe2)))
-    a1, a2, a3, rms = modelfit.polynomial_terms(currents1, slopes1, ic1)
+        currents.append(single(step_op, "rl1"))
+        slopes.append(float(np.real(collector / inner)))
+    a1, a2, a3, rms = modelfit.polynomial_terms(currents, slopes, ic1)
     check("stage1 nonlinearity", rms)
     params.update(k2_1=a2 / a1, k3_1=a3 / a1)
     report.update(stage1_a1=a1, stage1_a2=a2, stage1_a3=a3)
-    a1, a2, a3, rms = modelfit.polynomial_terms(currents2, slopes2, ic2)
+
+    # Estimate the emitter resistance inside the stage, for its thermal noise
+    params["rser1"] = max(modelfit.fit_junction(currents, slopes)[0]["rser"], 0.0)
+    return params, report
+
+
+def gain_flattening(runs):
+    """Stage 2 of sections 2.3 and 2.4 behind CC2 and R_f2, with RE2 and the L3 load."""
+    ic2 = bias_current("Ic2", float(np.real(runs.op.coil("xl3"))[0]))
+    ib2 = bias_current("Ib2", -single(runs.op, "rf2"))
+    params = {"ic2": ic2, "beta2": ic2 / ib2}
+    for name in ("rf2", "rs3", "rl3"):
+        params[name] = runs.resistance(name)
+    params["re2"] = 1 / (1 / runs.resistance("re2a") + 1 / runs.resistance("re2b"))
+    positive(params, ("rf2", "rs3", "rl3", "re2"), "resistor")
+    for name in ("cc2", "cl3"):
+        params[name] = runs.capacitance(name)
+    positive(params, ("cc2", "cl3"), "capacitor")
+
+    # Fit L3 to its own impedance
+    vccl3, nl3 = runs.node("top", "vcc_l3"), runs.node("top", "nl3")
+    params["l3"], rms = modelfit.fit_coil(runs.frequency, (vccl3 - nl3) / runs.coil("xl3"))
+    check("coil", rms)
+    positive(params, ("l3",), "coil")
+
+    # Fit the stage with its emitter node and load
+    b2, c2 = runs.node("core", "b2"), runs.node("core", "c2")
+    e2 = (runs.node("core", "e2a") + runs.node("core", "e2b")) / 2
+    values, rms = modelfit.fit_stage2(runs.w, b2, e2, c2, runs.group("cc2"), runs.group("rf2"),
+                                      runs.group("re2a") + runs.group("re2b"), runs.group("rs3"),
+                                      runs.group("cc3"), params["beta2"])
+    check("stage2", rms)
+    positive(values, ("rb2", "cpi2", "cmu2", "gm2"), "stage 2")
+    params.update(values)
+    report = {"ic2_ma": 1e3 * ic2, "stage2_misfit": rms}
+
+    # Take the isothermal nonlinearity from the iref steps
+    currents, slopes = [], []
+    for step_op, step_ac in runs.iref_steps:
+        vbe2 = step_ac.v("core", "b2")[0] - (step_ac.v("core", "e2a")[0] + step_ac.v("core", "e2b")[0]) / 2
+        collector = -(step_ac.group("rs3")[0] + step_ac.group("cc3")[0])
+        currents.append(float(np.real(step_op.coil("xl3"))[0]))
+        slopes.append(float(np.real(collector / vbe2)))
+    a1, a2, a3, rms = modelfit.polynomial_terms(currents, slopes, ic2)
     check("stage2 nonlinearity", rms)
     report.update(stage2_a1=a1, stage2_a2=a2, stage2_a3=a3)
 
-    # Make stage 2 a junction behind a series resistance. 1/g = nVT/i + r gives
+    # Make the stage a junction behind a series resistance. 1/g = nVT/i + r gives
     # g' = g^2 nVT / i^2, so nVT follows from the first two terms, and r from the
     # band's transconductance, which the junction must keep.
     params["nvt2"] = 2 * a2 * ic2 ** 2 / a1 ** 3
     report["gm2"] = params.pop("gm2")
     params["rser2"] = (1 / report["gm2"] - params["nvt2"] / ic2) / (1 + 1 / params["beta2"])
     positive(params, ("nvt2", "rser2"), "stage 2 junction")
+    return params, report
 
-    # Estimate the emitter resistance inside stage 1, for its thermal noise
-    params["rser1"] = max(modelfit.fit_junction(currents1, slopes1)[0]["rser"], 0.0)
 
-    # Fit the follower junction to the supply steps
-    currents3, slopes3 = [], []
-    for o, a in zip(raws["fit_vdd_op.raw"].plots, raws["fit_vdd_ac.raw"].plots):
-        step_op, step_ac = Probe(o), Probe(a)
+def output_follower(runs):
+    """The follower behind CC3, with its base feed, R_pd, C_out and the output node."""
+    iq3 = bias_current("Iq3", single(runs.op, "rpd"))
+    ib3 = bias_current("Ib3", -single(runs.op, "rb3"))
+    params = {"iq3": iq3, "beta3": iq3 / ib3 - 1}
+    for name in ("rb3", "rpd"):
+        params[name] = runs.resistance(name)
+    positive(params, ("rb3", "rpd"), "resistor")
+    for name in ("cc3", "cout"):
+        params[name] = runs.capacitance(name)
+    positive(params, ("cc3", "cout"), "capacitor")
+
+    # Fit the follower and the output node
+    b3, e3 = runs.node("core", "b3"), runs.node("core", "e3")
+    vcc, out = runs.node("core", "vcc"), runs.node("core", "rf_out")
+    values, rms = modelfit.fit_follower(runs.w, b3, e3, vcc, runs.group("cc3"), runs.group("rb3"),
+                                        runs.group("rpd"), runs.group("cout"), params["beta3"])
+    check("follower", rms)
+    positive(values, ("cpi3", "ge3"), "follower")
+    params.update(values)
+    values, rms = modelfit.fit_capacitance(runs.w, out, runs.group("cout") - out / SOURCE_OHM, "co")
+    check("output", rms)
+    params.update(values)
+
+    # Fit the junction to the supply steps
+    currents, slopes = [], []
+    for step_op, step_ac in runs.vdd_steps:
         vbe3 = step_ac.v("core", "b3")[0] - step_ac.v("core", "e3")[0]
-        currents3.append(single(step_op, "rpd"))
-        slopes3.append(float(np.real((step_ac.group("rpd")[0] + step_ac.group("cout")[0]) / vbe3)))
-    values, rms = modelfit.fit_junction(currents3, slopes3)
+        currents.append(single(step_op, "rpd"))
+        slopes.append(float(np.real((step_ac.group("rpd")[0] + step_ac.group("cout")[0]) / vbe3)))
+    values, rms = modelfit.fit_junction(currents, slopes)
     check("follower junction", rms)
     params["nvt3"] = values["nvt"]
-    # Choose the series resistance that keeps the band's transconductance at Iq3
-    params["rser3"] = 1 / params["ge3"] - params["nvt3"] / iq3
-    report.update(rser3_steps=values["rser"])
-    positive(params, ("nvt3", "rser3"), "follower junction")
 
-    # Work out the series C and R of section 2.1, equations (2a) and (2b)
+    # Choose the series resistance that keeps the band's transconductance at Iq3
+    params["rser3"] = 1 / params.pop("ge3") - params["nvt3"] / iq3
+    positive(params, ("nvt3", "rser3"), "follower junction")
+    return params, {"iq3_ma": 1e3 * iq3, "rser3_steps": values["rser"]}
+
+
+def supply_and_bias(runs):
+    """The supply node with its decoupling and feed, and the mirror node behind R_f2."""
+    params = {"rdamp": runs.resistance("rdamp")}
+    positive(params, ("rdamp",), "resistor")
+    for name in ("cvcc", "cdamp"):
+        params[name] = runs.capacitance(name)
+    positive(params, ("cvcc", "cdamp"), "capacitor")
+
+    # Fit the testbench's supply feed, which the model's supply node returns to
+    values, rms = modelfit.fit_feed(runs.w, runs.ac.absolute("vcc")[runs.band], -runs.ac.i("lsup")[runs.band])
+    check("feed", rms)
+    params.update(values)
+    positive(params, ("rfeed", "lfeed"), "feed")
+
+    # Fit the mirror node at the 10 and 100 MHz tone spacings
+    frequency = np.real(runs.low.plot["frequency"])
+    spot = [int(np.argmin(np.abs(frequency - f))) for f in SPACINGS_HZ]
+    impedance = (runs.low.v("core", "nb") / runs.low.group("rf2"))[spot]
+    values, rms = modelfit.fit_bias_node(2 * np.pi * frequency[spot], impedance)
+    check("mirror node", rms)
+    positive(values, ("rnb", "lnb"), "mirror node")
+    params.update(values)
+    return params, {}
+
+
+def input_termination(params):
+    """The series C and R that stage 1 presents to the ladder, section 2.1, equations (2a) and (2b)."""
     gain = params["gm1"] * params["rl1"]
     miller = (1 + gain) * params["cbc"]
     load = params["cl"] + stage2_load(params)
-    report.update(cf_ff=1e15 * cf, ceq_ff=1e15 * (params["cpi1"] + miller),
-                  req_ohm=params["rl1"] / (1 + gain) * (1 + load / params["cbc"])
-                  * (miller / (params["cpi1"] + miller)) ** 2,
-                  cl_total_ff=1e15 * load)
-    params.pop("ge3")
+    return {"ceq_ff": 1e15 * (params["cpi1"] + miller),
+            "req_ohm": params["rl1"] / (1 + gain) * (1 + load / params["cbc"])
+            * (miller / (params["cpi1"] + miller)) ** 2,
+            "cl_total_ff": 1e15 * load}
+
+
+def fit(raws):
+    """Every parameter of the model, and a report of the fit, from the fit deck's runs."""
+    runs = FitRuns(raws)
+    params, report = {}, {}
+    for block in (input_matching, first_stage, gain_flattening, output_follower, supply_and_bias):
+        values, notes = block(runs)
+        params.update(values)
+        report.update(notes)
+    report.update(input_termination(params))
     return params, report
 
 
