@@ -386,6 +386,20 @@ def in_band(frequency, values, band=SIGNAL_BAND):
     return values[mask]
 
 
+def vector_error_max(frequency, model_gamma, transistor_gamma):
+    """Largest |model - transistors| of two reflection coefficients from 3 to 10 GHz."""
+    frequency = np.asarray(frequency, dtype=float)
+    model_gamma = np.asarray(model_gamma, dtype=complex)
+    transistor_gamma = np.asarray(transistor_gamma, dtype=complex)
+    if frequency.ndim != 1 or model_gamma.shape != frequency.shape or transistor_gamma.shape != frequency.shape:
+        raise FitError(f"{frequency.size} frequencies against {model_gamma.size} model and "
+                       f"{transistor_gamma.size} transistor reflection coefficients")
+    difference = in_band(frequency, model_gamma - transistor_gamma)
+    if not np.all(np.isfinite(difference)):
+        raise FitError("a reflection coefficient from 3 to 10 GHz is not finite")
+    return float(np.max(np.abs(difference)))
+
+
 def coherent_iip3(time_s, voltage, f1, f2, vemf, skip):
     """IIP3 from a record that is a settling skip and then whole common periods."""
     period = twotone.common_period(f1, f2)
@@ -491,6 +505,7 @@ def run(arguments):
         "s21_error_db": float(at(f_model, s21_error, CHECK_HZ)),
         "s21_error_max_db": float(np.max(in_band(f_model, s21_error))),
         "s11_error_max_db": float(np.max(in_band(f_model, s11_error))),
+        "s11_vector_error_max": vector_error_max(f_model, s11_model, s11_core),
         "nf_model_db": noise.nf_at_db(nf_f_model, nf_model, CHECK_HZ),
         "nf_transistors_db": noise.nf_at_db(nf_f_core, nf_core, CHECK_HZ),
         "nf_error_db": nf_error,

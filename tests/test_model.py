@@ -180,6 +180,55 @@ def test_record_of_part_periods_refused():
         model.coherent_iip3(time, voltage, 5.40e9, 5.41e9, 0.1, 25e-9)
 
 
+GAMMA_FREQUENCY = np.arange(2, 15) * 1e9
+
+
+def gamma_pair():
+    """Transistors at -20 dB and a model 0.05 off at 3 GHz, close to a -25 dB null at 4 GHz."""
+    transistors = np.full(GAMMA_FREQUENCY.size, 0.1 + 0j)
+    transistors[2] = 10 ** (-25 / 20)
+    model_gamma = transistors.copy()
+    model_gamma[1] += 0.03 + 0.04j
+    model_gamma[2] = 10 ** (-28.7 / 20)
+
+    # Outside 3 to 10 GHz the model may be far off
+    model_gamma[0] = model_gamma[-1] = -0.5
+    return transistors, model_gamma
+
+
+def test_input_match_vector_error():
+    transistors, model_gamma = gamma_pair()
+    error = model.vector_error_max(GAMMA_FREQUENCY, model_gamma, transistors)
+    db_error = np.abs(model.db(model_gamma) - model.db(transistors))[2]
+    print(f"  vector error {error:.4f} (want 0.05); at 4 GHz {db_error:.2f} dB "
+          f"against {abs(model_gamma[2] - transistors[2]):.4f}")
+    assert error == pytest.approx(0.05, rel=1e-9)
+    assert db_error > 3.5 and abs(model_gamma[2] - transistors[2]) < 0.02
+    assert model.vector_error_max(GAMMA_FREQUENCY, transistors, model_gamma) == pytest.approx(0.05, rel=1e-9)
+
+    # A model equal to the transistors has no error
+    assert model.vector_error_max(GAMMA_FREQUENCY, transistors, transistors) == 0
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "none", "out of band", "empty"])
+def test_input_match_vector_error_refuses_bad_input(case):
+    transistors, model_gamma = gamma_pair()
+    frequency = GAMMA_FREQUENCY
+    if case == "short":
+        model_gamma = model_gamma[:-1]
+    elif case == "nan":
+        model_gamma[4] = np.nan
+    elif case == "none":
+        model_gamma = None
+    elif case == "out of band":
+        frequency = frequency + 20e9
+    else:
+        frequency, model_gamma, transistors = np.array([]), np.array([]), np.array([])
+    with pytest.raises(FitError) as error:
+        model.vector_error_max(frequency, model_gamma, transistors)
+    print(f"  {case}: {error.value}")
+
+
 def test_netlist_devices_found_by_their_nets():
     core = netlist.read_subckt((CASES / "model_core.spice").read_text(), "lna_core")
     assert core.ports == ("b1", "bias1", "c2", "rf_out", "iref", "vcc", "vss")
