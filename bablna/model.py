@@ -415,6 +415,16 @@ def emf(pin_dbm):
     return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (pin_dbm / 10))
 
 
+def transistor_iip3(folder, f1, f2, settling):
+    """IIP3 of the extracted core from two tones, a settling time and then one common period."""
+    stop = settling + twotone.common_period(f1, f2)
+    params = {"f1": f"{f1 / 1e9:.6g}g", "f2": f"{f2 / 1e9:.6g}g", "stop": f"{stop * 1e9:.6g}n"}
+    raws = run_deck(folder, "twotone_core.sp", ("twotone_core.raw",), marked=("twotone_core.raw",),
+                    params=params)
+    plot = raws["twotone_core.raw"].plots[0]
+    return coherent_iip3(plot["time"], plot["v(vout)"], f1, f2, emf(TONE_DBM), settling)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bablna.model")
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
@@ -475,9 +485,7 @@ def run(arguments):
     sparams.read_network(curves["model_sparams.raw"])
 
     # Run two tones on the extracted core and on the model
-    core_tones = run_deck(folder, "twotone_core.sp", ("twotone_core.raw",), marked=("twotone_core.raw",))
-    plot = core_tones["twotone_core.raw"].plots[0]
-    core_iip3 = coherent_iip3(plot["time"], plot["v(vout)"], 5.35e9, 5.45e9, emf(TONE_DBM), 5e-9)
+    core_iip3 = transistor_iip3(folder, 5.35e9, 5.45e9, 5e-9)
     tones = run_deck(folder, "model_twotone.sp", ("model_twotone_10m.raw", "model_twotone_100m.raw"))
     plot = tones["model_twotone_10m.raw"].plots[0]
     model_iip3 = coherent_iip3(plot["time"], plot["v(vout)"], 5.40e9, 5.41e9, emf(TONE_DBM), 20e-9)

@@ -141,17 +141,31 @@ def prepare(folder, header, netlist_path, temp_c):
     return groups
 
 
+def set_params(text, params, name):
+    """The deck text with each named .param set to a new value."""
+    for key, value in params.items():
+        pattern = re.compile(rf"(?m)^(\.param\b.*?\b{re.escape(key)})\s*=\s*[^\s]+")
+        text, count = pattern.subn(lambda m: f"{m.group(1)}={value}", text)
+        if count != 1:
+            raise ModelError(f"{name} has no single .param {key}")
+    return text
+
+
 # A run folder must hold no file named like one of ip/, because ngspice looks
 # for an .include in the working folder first (a deck named bias.sp there
 # would stand in for ip/bias.sp).
-def run_deck(folder, template, outputs, marked=(), source=DECKS):
+def run_deck(folder, template, outputs, marked=(), source=DECKS, params=None):
     """Copy a deck template into the folder, run it, and return its raw files by name.
 
-    Each raw file named in marked must hold the marker node of the extracted core.
+    params sets .param lines of the template by name. Each raw file named in
+    marked must hold the marker node of the extracted core.
     """
     folder = Path(folder)
     deck = folder / template
-    shutil.copyfile(Path(source) / template, deck)
+    if params:
+        deck.write_text(set_params((Path(source) / template).read_text(), params, template))
+    else:
+        shutil.copyfile(Path(source) / template, deck)
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
     started = time.monotonic()

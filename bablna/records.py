@@ -70,10 +70,7 @@ def linearity(folder):
 
 def transistor_twotone(folder):
     """IIP3 of the extracted core from two tones at 5.40 and 5.41 GHz."""
-    raws = run_deck(folder, "twotone_core_10m.sp", ("twotone_core_10m.raw",), marked=("twotone_core_10m.raw",))
-    plot = raws["twotone_core_10m.raw"].plots[0]
-    return model.coherent_iip3(plot["time"], plot["v(vout)"], 5.40e9, 5.41e9,
-                               model.emf(model.TONE_DBM), 20e-9).iip3_dbm
+    return model.transistor_iip3(folder, 5.40e9, 5.41e9, 20e-9).iip3_dbm
 
 
 def write(path, comments, columns, rows):

@@ -15,17 +15,12 @@ CASES = ROOT / "tests" / "cases"
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from bablna.modelrun import set_params  # noqa: E402
+
 
 def copy_deck(name, folder, **params):
     text = (CASES / name).read_text().replace("$ROOT", str(ROOT))
-
-    # Override .param lines of the deck by name
-    for key, value in params.items():
-        pattern = re.compile(rf"(?m)^(\.param\b.*?\b{key})\s*=\s*[^\s]+")
-        text, count = pattern.subn(rf"\g<1>={value}", text)
-        if count != 1:
-            raise KeyError(f"{name} has no single .param {key}")
-
+    text = set_params(text, params, name)
     deck = folder / name
     deck.write_text(text)
     return deck

@@ -180,6 +180,43 @@ def test_record_of_part_periods_refused():
         model.coherent_iip3(time, voltage, 5.40e9, 5.41e9, 0.1, 25e-9)
 
 
+class FakeRaw:
+    def __init__(self, time, voltage):
+        self.plots = [{"time": time, "v(vout)": voltage}]
+
+
+def test_core_tones_set_in_the_one_deck(monkeypatch):
+    # Both tone pairs fill the same template, and its record length follows the tones
+    calls = []
+
+    def fake_run(folder, template, outputs, marked=(), params=None):
+        text = modelrun.set_params((ROOT / "model" / template).read_text(), params, template)
+        calls.append((template, outputs, marked, text))
+        stop = float(params["stop"].rstrip("n")) * 1e-9
+        return {outputs[0]: FakeRaw(*cubic_tones(float(params["f1"].rstrip("g")) * 1e9,
+                                                 float(params["f2"].rstrip("g")) * 1e9, stop,
+                                                 vemf=model.emf(model.TONE_DBM)))}
+
+    monkeypatch.setattr(model, "run_deck", fake_run)
+    hand = hand_iip3_dbm(4.0, -80.0, model.emf(model.TONE_DBM))
+    for f1, f2, settling, line in ((5.35e9, 5.45e9, 5e-9, ".param f1=5.35g f2=5.45g stop=25n"),
+                                   (5.40e9, 5.41e9, 20e-9, ".param f1=5.4g f2=5.41g stop=120n")):
+        iip3 = model.transistor_iip3("run", f1, f2, settling).iip3_dbm
+        template, outputs, marked, text = calls[-1]
+        print(f"  {line}: IIP3 {iip3:.3f} dBm, hand {hand:.3f} dBm")
+        assert template == "twotone_core.sp" and outputs == marked == ("twotone_core.raw",)
+        assert line in text.splitlines()
+        assert iip3 == pytest.approx(hand, abs=0.2)
+
+
+def test_deck_params_set_by_name():
+    text = "a deck\n.param f1=5.35g f2=5.45g stop=25n\n.csparam stop={stop}\n"
+    filled = modelrun.set_params(text, {"f2": "5.41g", "stop": "120n"}, "deck.sp")
+    assert filled.splitlines()[1:] == [".param f1=5.35g f2=5.41g stop=120n", ".csparam stop={stop}"]
+    with pytest.raises(ModelError, match="no single .param f3"):
+        modelrun.set_params(text, {"f3": "1g"}, "deck.sp")
+
+
 GAMMA_FREQUENCY = np.arange(2, 15) * 1e9
 
 

@@ -1,44 +1,0 @@
-bablna two-tone of the extracted core, 5.40 and 5.41 GHz at -40 dBm each
-* The extracted core comes first, so ngspice keeps it and sets aside the
-* schematic lna_core that ip/lna.sp includes.
-.include header.spice
-.include core.spice
-.include top.spice
-.include corner.spice
-
-.param vtone = {sqrt(0.4*pwr(10, -40/10))}
-
-* supply through bond wire and package resistance
-vsup sup 0 {vdd}
-lsup sup sup_r 0.5n
-rsup sup_r vcc 0.5
-
-* IP ground back to the source's ground through bond wire and package
-lvss vss vss_r 100p
-rvss vss_r 0 0.1
-iiref 0 iref dc {iref0}
-
-vt1 src t2 dc 0 sin(0 {vtone} 5.40g)
-vt2 t2 0 dc 0 sin(0 {vtone} 5.41g)
-rs src p1 50
-cac p1 rf_in 10p
-rload rf_out vss 50
-
-xlna rf_in rf_out iref vcc vss lna
-
-* As the twotone testbench: a tight reltol keeps the IM3 clear of the
-* numerical floor. The IM3 lines lie one 10 MHz bin from the tones, so 20 ns of
-* settling precede exactly one 100 ns common period.
-* 1 Tohm from every node to ground spares the operating point a long gmin
-* stepping on the bias resistor chain, which took most of the run at slow_hot
-.option method=gear reltol=1e-5 rshunt=1e12
-.control
-set num_threads=1
-save none
-save v(rf_out) v(vss) v(xlna.xcore.extracted_marker)
-tran 2p 120n 0 2p
-let vout = v(rf_out) - v(vss)
-settype voltage vout
-write twotone_core_10m.raw vout v(xlna.xcore.extracted_marker)
-.endc
-.end
