@@ -180,6 +180,92 @@ def test_record_of_part_periods_refused():
         model.coherent_iip3(time, voltage, 5.40e9, 5.41e9, 0.1, 25e-9)
 
 
+class FakeRaw:
+    def __init__(self, time, voltage):
+        self.plots = [{"time": time, "v(vout)": voltage}]
+
+
+def test_core_tones_set_in_the_one_deck(monkeypatch):
+    # Both tone pairs fill the same template, and its record length follows the tones
+    calls = []
+
+    def fake_run(folder, template, outputs, marked=(), params=None):
+        text = modelrun.set_params((ROOT / "model" / template).read_text(), params, template)
+        calls.append((template, outputs, marked, text))
+        stop = float(params["stop"].rstrip("n")) * 1e-9
+        return {outputs[0]: FakeRaw(*cubic_tones(float(params["f1"].rstrip("g")) * 1e9,
+                                                 float(params["f2"].rstrip("g")) * 1e9, stop,
+                                                 vemf=model.emf(model.TONE_DBM)))}
+
+    monkeypatch.setattr(model, "run_deck", fake_run)
+    hand = hand_iip3_dbm(4.0, -80.0, model.emf(model.TONE_DBM))
+    for f1, f2, settling, line in ((5.35e9, 5.45e9, 5e-9, ".param f1=5.35g f2=5.45g stop=25n"),
+                                   (5.40e9, 5.41e9, 20e-9, ".param f1=5.4g f2=5.41g stop=120n")):
+        iip3 = model.transistor_iip3("run", f1, f2, settling).iip3_dbm
+        template, outputs, marked, text = calls[-1]
+        print(f"  {line}: IIP3 {iip3:.3f} dBm, hand {hand:.3f} dBm")
+        assert template == "twotone_core.sp" and outputs == marked == ("twotone_core.raw",)
+        assert line in text.splitlines()
+        assert iip3 == pytest.approx(hand, abs=0.2)
+
+
+def test_deck_params_set_by_name():
+    text = "a deck\n.param f1=5.35g f2=5.45g stop=25n\n.csparam stop={stop}\n"
+    filled = modelrun.set_params(text, {"f2": "5.41g", "stop": "120n"}, "deck.sp")
+    assert filled.splitlines()[1:] == [".param f1=5.35g f2=5.41g stop=120n", ".csparam stop={stop}"]
+    with pytest.raises(ModelError, match="no single .param f3"):
+        modelrun.set_params(text, {"f3": "1g"}, "deck.sp")
+
+
+GAMMA_FREQUENCY = np.arange(2, 15) * 1e9
+
+
+def gamma_pair():
+    """Transistors at -20 dB and a model 0.05 off at 3 GHz, close to a -25 dB null at 4 GHz."""
+    transistors = np.full(GAMMA_FREQUENCY.size, 0.1 + 0j)
+    transistors[2] = 10 ** (-25 / 20)
+    model_gamma = transistors.copy()
+    model_gamma[1] += 0.03 + 0.04j
+    model_gamma[2] = 10 ** (-28.7 / 20)
+
+    # Outside 3 to 10 GHz the model may be far off
+    model_gamma[0] = model_gamma[-1] = -0.5
+    return transistors, model_gamma
+
+
+def test_input_match_vector_error():
+    transistors, model_gamma = gamma_pair()
+    error = model.vector_error_max(GAMMA_FREQUENCY, model_gamma, transistors)
+    db_error = np.abs(model.db(model_gamma) - model.db(transistors))[2]
+    print(f"  vector error {error:.4f} (want 0.05); at 4 GHz {db_error:.2f} dB "
+          f"against {abs(model_gamma[2] - transistors[2]):.4f}")
+    assert error == pytest.approx(0.05, rel=1e-9)
+    assert db_error > 3.5 and abs(model_gamma[2] - transistors[2]) < 0.02
+    assert model.vector_error_max(GAMMA_FREQUENCY, transistors, model_gamma) == pytest.approx(0.05, rel=1e-9)
+
+    # A model equal to the transistors has no error
+    assert model.vector_error_max(GAMMA_FREQUENCY, transistors, transistors) == 0
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "none", "out of band", "empty"])
+def test_input_match_vector_error_refuses_bad_input(case):
+    transistors, model_gamma = gamma_pair()
+    frequency = GAMMA_FREQUENCY
+    if case == "short":
+        model_gamma = model_gamma[:-1]
+    elif case == "nan":
+        model_gamma[4] = np.nan
+    elif case == "none":
+        model_gamma = None
+    elif case == "out of band":
+        frequency = frequency + 20e9
+    else:
+        frequency, model_gamma, transistors = np.array([]), np.array([]), np.array([])
+    with pytest.raises(FitError) as error:
+        model.vector_error_max(frequency, model_gamma, transistors)
+    print(f"  {case}: {error.value}")
+
+
 def test_netlist_devices_found_by_their_nets():
     core = netlist.read_subckt((CASES / "model_core.spice").read_text(), "lna_core")
     assert core.ports == ("b1", "bias1", "c2", "rf_out", "iref", "vcc", "vss")
