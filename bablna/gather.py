@@ -524,6 +524,14 @@ DATASHEET_FIGURES = [
     ("startup", "iref_pin_v", "iref pin voltage against vss", "V", 1.0),
     ("startup", "ic1", "Q1 collector current", "mA", 1e3),
     ("startup", "ic2", "Q2 collector current", "mA", 1e3),
+    ("startup", "ic1_deviation_pct", "Q1 current against 4.5 times iref", "%", 1.0),
+    ("startup", "ic2_deviation_pct", "Q2 current against 30 times iref", "%", 1.0),
+    ("servo_loop", "loop_crossing_hz", "Servo loop crossing, 10 pF DC block", "MHz", 1e-6, "cac=10p"),
+    ("servo_loop", "loop_crossing_hz", "Servo loop crossing, 22 pF DC block", "MHz", 1e-6, "cac=22p"),
+    ("servo_loop", "loop_dc_db", "Servo loop gain at 100 kHz", "dB", 1.0, "cac=10p"),
+    ("servo_loop", "step_settle_ns", "Servo settling to 2 % after a 1 uA step at bias1, 10 pF DC block", "ns", 1.0,
+     "cac=10p"),
+    ("servo_loop", "step_overshoot_pct", "Servo overshoot after that step", "%", 1.0, "cac=10p"),
     ("sparams", "s21_2g4_db", "S21 at 2.4 GHz", "dB", 1.0),
     ("sparams", "s21_1ghz_db", "S21 at 1 GHz", "dB", 1.0),
     ("twotone", "iip3_low_dbm", "IIP3 from -40 dBm tones at 5.35 and 5.45 GHz", "dBm", 1.0),
@@ -692,15 +700,16 @@ def figures_rst(path, corners, selection=DATASHEET_FIGURES):
     notes, lines = read_generated(path, FIGURE_COLUMNS)
     found = {}
     for line in lines:
-        if not line["at"]:
-            found[line["bench"], line["figure"], line["corner"]] = line
+        found[line["bench"], line["figure"], line["corner"], line["at"]] = line
 
+    # An entry may name the setting of the runs it reads (cac=10p), after its scale
     rows = []
-    for bench, figure, words, unit, scale in selection:
+    for bench, figure, words, unit, scale, *setting in selection:
+        at = setting[0] if setting else ""
         cells, sources = [], set()
         for corner in corners:
-            line = found.get((bench, figure, corner))
-            where = f"{path}: {bench}.{figure} at {corner}"
+            line = found.get((bench, figure, corner, at))
+            where = f"{path}: {bench}.{figure} at {' '.join(part for part in (corner, at) if part)}"
             if line is None or not line["value"]:
                 raise GatherError(f"{where}: not printed")
             if len(line["value"].split()) != 1:
@@ -709,7 +718,12 @@ def figures_rst(path, corners, selection=DATASHEET_FIGURES):
             if line["samples"]:
                 least = figure_number(line["least"], scale, where)
                 greatest = figure_number(line["greatest"], scale, where)
-                cell += f" ({least} to {greatest} over {line['samples']} samples)"
+                cell += f" ({least} to {greatest} over {line['samples']} samples"
+                if line["mean"] and line["sigma"]:
+                    mean = figure_number(line["mean"], scale, where)
+                    sigma = figure_number(line["sigma"], abs(scale), where)
+                    cell += f", mean {mean}, sigma {sigma}"
+                cell += ")"
             cells.append(cell)
             sources.add(line["source"])
         rows.append([rst_text(words), unit] + cells + [bench, " and ".join(sorted(sources))])

@@ -64,8 +64,12 @@ echo "settle_error_pct = $&worst"
 meas tran iref_final find i(viref) at=3u
 meas tran ic1 find i(vrl1) at=3u
 meas tran ic2 find current_q2 at=3u
-let ic1_error = 100*abs(ic1/(4.5*iref_final) - 1)
-let ic2_error = 100*abs(ic2/(30*iref_final) - 1)
+let ic1_deviation = 100*(ic1/(4.5*iref_final) - 1)
+let ic2_deviation = 100*(ic2/(30*iref_final) - 1)
+let ic1_error = abs(ic1_deviation)
+let ic2_error = abs(ic2_deviation)
+echo "ic1_deviation_pct = $&ic1_deviation"
+echo "ic2_deviation_pct = $&ic2_deviation"
 echo "ic1_error_pct = $&ic1_error"
 echo "ic2_error_pct = $&ic2_error"
 

@@ -232,3 +232,42 @@ wrote the difference without a voltage type, as vout rather than v(vout), and
 the tone, overdrive and two-tone posts found no output. The testbenches and
 posts now read vout, and the test decks write their output the same way,
 across a vss node.
+
+The servo's output collector had no Vce left
+--------------------------------------------
+
+In the servo's first form the output was the reference side's collector of
+the input pair, loaded by the sense side's pmos diode. That collector sits at
+bias1, one Vbe of Q1 up (0.77 V at tt), while the pair's emitters sit at
+0.47 V, so its Vce was 0.31 V at tt and under 0.25 V at slow_hot. Both
+collectors now go into pmos diodes, and copies of them source into and, turned
+round by an nmos pair, sink from servo_out. The pair keeps at least 0.46 V of
+Vce at the four corners (function testbench, schematic).
+
+Narrow pmos loads saturated the sense side
+------------------------------------------
+
+With 4/2 um pmos diodes the sense side's collector sat 0.82 V under vcc and
+the pair's Vce was 0.13 V at tt. The diodes are now 20/0.5 um in two fingers,
+which drop under 0.5 V at 20 uA, since the input offset that their mismatch
+causes is only Vt times their current mismatch.
+
+The servo's share ran 6 % high
+------------------------------
+
+The share's nmos copy had 0.6 V more drain voltage than the diode at tt, and
+Ic1 came out 5.5 % over 4.5 times iref. A cascode now holds the share's drain
+within 0.2 V of the diode. Its first gate bias, two nmos diodes on a resistor
+from vcc, had no current left at slow_hot, where two gate voltages reach
+1.29 V of the 1.3 V supply. The cascode and the upper diode are now wide, short
+devices that sit near their threshold.
+
+Q1's base current took 4 % of the servo's drop at slow_hot
+----------------------------------------------------------
+
+The servo's output sources Q1's base current, and its pair needs an input
+offset of Ib1/Gm to do so: 11.5 mV of the 285 mV drop at slow_hot, where beta
+is lowest, so Ic1 was 6.3 % low there. 120 kohm in series with the reference
+side's base returns part of it, because the pair's beta follows Q1's (0.74 of
+it at tt and at slow_hot). Ic1's mean over 20 mismatch samples is now -3.1 %
+at slow_hot and +0.1 % at tt (schematic).

@@ -11,7 +11,7 @@ from docutils.core import publish_doctree
 
 from bablna import gather
 
-BENCHES = ["sparams", "noise", "startup", "power", "twotone", "overdrive", "function", "model"]
+BENCHES = ["sparams", "noise", "startup", "servo_loop", "power", "twotone", "overdrive", "function", "model"]
 
 
 def sim_folder(root, crossing="fast_hot_high", bench="sparams", values="sim_values.csv", table="sim_table.md"):
@@ -672,7 +672,24 @@ def test_known_figures_rst(tmp_path, corners):
     assert (found["Q1 current"]["tt"], found["Q1 current"]["slow_hot"]) == ("0.8972", "0.9611")
     assert found["Q1 current"]["Unit"] == "mA" and found["Q1 current"]["Testbench"] == "startup"
     assert found["S21 at 1 GHz"]["tt"] == "4.388"
-    assert found["S21 at 1 GHz"]["slow_hot"] == "5.102 (5 to 5.3 over 2 samples)"
+    assert found["S21 at 1 GHz"]["slow_hot"] == "5.102 (5 to 5.3 over 2 samples, mean 5.15, sigma 0.2121)"
+
+
+def test_figures_rst_reads_a_setting(tmp_path):
+    # Only the runs at cac=22p printed this figure, 1.5 and 2.5 mA at tt, 2 and 4 mA at slow_hot
+    path = tmp_path / "figures.csv"
+    header = ",".join(gather.FIGURE_COLUMNS)
+    path.write_text("# run: setting test run\n# read from: nowhere\n" + header + "\n"
+                    "startup,ic1,tt,cac=22p,1.5e-3,,,,,,,extracted\n"
+                    "startup,ic1,slow_hot,cac=22p,2.5e-3,2,2e-3,4e-3,3e-3,1.414e-3,,extracted\n")
+    chosen = [("startup", "ic1", "Q1 current", "mA", 1e3, "cac=22p")]
+    found = cells_by_row(rst_tables(gather.figures_rst(path, ["tt", "slow_hot"], chosen))[1]
+                         ["Printed figures at every corner"])
+    assert found["Q1 current"]["tt"] == "1.5"
+    assert found["Q1 current"]["slow_hot"] == "2.5 (2 to 4 over 2 samples, mean 3, sigma 1.414)"
+    with pytest.raises(gather.GatherError) as error:
+        gather.figures_rst(path, ["tt"], [("startup", "ic1", "Q1 current", "mA", 1e3)])
+    assert "startup.ic1 at tt: not printed" in str(error.value)
 
 
 @pytest.mark.parametrize("selection, reason", [
@@ -714,7 +731,7 @@ def test_failed_figures_rst_writes_nothing(tmp_path, capsys):
 @pytest.mark.parametrize("selection", sorted(gather.SELECTIONS))
 def test_datasheet_figures_come_from_configured_benches(selection):
     benches = gather.bench_names(ROOT / "signoff" / "bablna.toml")
-    for bench, figure, _, unit, scale in gather.SELECTIONS[selection]:
+    for bench, figure, _, unit, scale, *setting in gather.SELECTIONS[selection]:
         print(f"  {bench}.{figure} in {unit}")
         assert bench in benches and scale > 0
 
