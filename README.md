@@ -2,16 +2,19 @@
 
 bablna is a low-noise amplifier IP for the receiver of an ultra-wideband radio on IHP SG13G2. It amplifies 3 to 10 GHz from an AC-coupled 50 ohm antenna port into a mixer's 50 ohm input, from a 1.3 to 1.5 V supply over -40 to 85 C.
 
-The input match is a fourth-order LC ladder. The pad capacitor C1 and the choke L1 form its shunt branch, and L2 feeds the base of the first common-emitter stage. The ladder's terminating series RC is not a component. It is the input of that stage, where the feedback capacitor CF is multiplied by the stage gain (Miller effect) into the series C, and the feedback current makes the series R near 50 ohm. Q1's emitter goes straight to ground. A second common-emitter stage with an inductive load L3 adds a zero that cancels the first stage's output pole, so the gain stays flat across the band, and an emitter follower drives the output. One npn mirror, fed from the chip's PTAT reference current, biases both gain stages. The follower is AC-coupled to the second stage and biased from the supply, so the second stage's collector can sit low enough for Vce headroom.
+The input match is a fourth-order LC ladder. The pad capacitor C1 and the choke L1 form its shunt branch, and L2 feeds the base of the first common-emitter stage. The ladder's terminating series RC is not a component. It is the input of that stage, where the feedback capacitor CF is multiplied by the stage gain (Miller effect) into the series C, and the feedback current makes the series R near 50 ohm. Q1's emitter goes straight to ground. A second common-emitter stage with an inductive load L3 adds a zero that cancels the first stage's output pole, so the gain stays flat across the band, and an emitter follower drives the output. The chip's PTAT reference current goes into an nmos diode. A copy of it flows through a reference resistor made of 18 units of RL1, and a servo holds RL1's drop equal to that resistor's by driving Q1's base through the ladder's L1, so Q1's current is a resistor ratio times iref whatever Q1's Vbe. A second copy, turned round by a pmos pair, feeds the npn reference cells of the second stage. The follower is AC-coupled to the second stage and biased from the supply, so the second stage's collector can sit low enough for Vce headroom.
 
 ```
                  ladder (top level)                 core (lna_core, drawn)
- rf_in pad ──┬── L2 ──► Q1 base ─┬─ stage1: 2 x Q1 CE, RL1 to vcc, CF base-collector
-             │                   │
-            C1      L1 to bias1  └─► CC2 ─► stage2: 2 x Q2 CE, RE2, L3 + 12 ohm to vcc_l3 ─► CC3 ─► follower: Q3, R_pd ─► C_out ─► rf_out
-             │      (C_dec)
-            vss       ▲ R_f1                     ▲ R_f2
-                      └──── bias: leg A (Q1) and leg B (two cells for Q2) ◄── iref
+ rf_in pad ──┬── L2 ──► Q1 base ─── stage1: 2 x Q1 CE, RL1 to vcc, CF base-collector
+             │                            │ c1
+            C1      L1 to bias1           ├─► CC2 ─► stage2: 2 x Q2 CE, RE2, L3 + 12 ohm ─► CC3 ─► follower: Q3, R_pd ─► C_out ─► rf_out
+             │      (C_dec)               │ R_iso               ▲ R_f2
+            vss       ▲ R_f1              ▼                     │
+                      └───── servo: npn pair, c1 against R_ref  leg B: two cells for Q2
+                                    (18 units of RL1)               ▲
+                                       ▲ share                      │ pmos pair
+                                       └──── nmos diode ◄── iref ───┘
 ```
 
 ## Results
@@ -46,7 +49,7 @@ The rated maximum input is -24.5 dBm, one tone. The run ends SIGNOFF OPEN, with 
 
 | Port | Direction | Level | Note |
 |---|---|---|---|
-| rf_in | input | DC set inside through L1 | AC-coupled 50 ohm source, 3 to 10 GHz, at most -24.5 dBm. Its DC block must be 22 pF or less, because the ramping iref charges it through R_f1 at start-up |
+| rf_in | input | DC set inside through L1 | AC-coupled 50 ohm source, 3 to 10 GHz, at most -24.5 dBm. Its DC block must be 22 pF or less. The servo charges it through L1 at start-up, and its loop is judged with 10 and 22 pF |
 | rf_out | output | DC-free through C_out | 50 ohm load (mixer input) |
 | iref | input | 200 uA at 27 C, proportional to absolute temperature | the pin's voltage at every corner is in the datasheet |
 | vcc | supply | 1.3 to 1.5 V | |
@@ -81,16 +84,16 @@ make test       # the measurement code's tests on small ngspice decks
 
 After a sign-off run, `make results plots` brings the datasheet in line with it. `make crossings` and `make ground-return` run two simulations at once (`JOBS=4` runs four). With four, the crossings took 23 minutes on the extracted core.
 
-To use the amplifier in your own deck, include `ip/lna.sp` and instantiate `lna rf_in rf_out iref vcc vss`. Do not name the ground net gnd, because ngspice takes a node of that name as node 0 in every subcircuit and any return impedance you give it is lost. Load the kit's corner libraries and the r3_cmc OSDI model that rppd needs.
+To use the amplifier in your own deck, include `ip/lna.sp` and instantiate `lna rf_in rf_out iref vcc vss`. Do not name the ground net gnd, because ngspice takes a node of that name as node 0 in every subcircuit and any return impedance you give it is lost. Load the kit's corner libraries (the MOS libraries too, for the bias mirror and the servo), the r3_cmc OSDI model that rppd needs and the psp103 OSDI model of the MOS devices.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| ip/ | one subcircuit a file: coil model, top level, core, first stage, second stage, follower, bias |
+| ip/ | one subcircuit a file: coil model, top level, core, first stage, second stage, follower, bias mirror, bias servo |
 | model/ | the Verilog-A model and the ngspice decks of its testbench: the fit decks on the extracted core and the model's own runs |
 | layout/ | the KLayout script that draws the core from the kit's PCells, and the one that draws its picture |
-| benches/ | ngspice testbenches: sparams, noise, startup, power, twotone, overdrive, function, and the ground-return sweep's |
+| benches/ | ngspice testbenches: sparams, noise, startup, servo_loop, power, twotone, overdrive, function, and the ground-return sweep's |
 | bablna/ | Python: sizing, ngspice raw reader, S-parameter, noise-figure, two-tone, overdrive and tone-gain measurement, the model's fit and testbench, plots, tables of signoff's figures |
 | tests/ | pytest tests, their decks in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the amplifier and of the drawn core, and the pending list |
