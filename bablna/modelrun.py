@@ -13,7 +13,8 @@ from .spice import ROOT, write_spiceinit
 DECKS = ROOT / "model"
 
 # Nets of the core that the fit probes, and the marker that proves which core ran
-CORE_NETS = ("b1", "bias1", "c1", "b2", "nb", "e2a", "e2b", "c2", "b3", "e3", "rf_out", "vcc", "vss")
+CORE_NETS = ("b1", "bias1", "servo_out", "c1", "b2", "nb", "e2a", "e2b", "c2", "b3", "e3", "rf_out",
+             "vcc", "vss")
 CORE_PORTS = {"b1": "xlna.b1", "bias1": "xlna.bias1", "c2": "xlna.c2", "rf_out": "rf_out",
               "iref": "iref", "vcc": "vcc", "vss": "vss"}
 TOP_PORTS = {"rf_in": "rf_in", "rf_out": "rf_out", "iref": "iref", "vcc": "vcc", "vss": "vss"}
@@ -23,6 +24,7 @@ MARKER = "extracted_marker"
 # two nets it joins, current counted from the first net to the second
 GROUPS = {
     "rl1": ("core", "vcc", "c1", ("rppd",)),
+    "rf1": ("core", "servo_out", "bias1", ("rppd",)),
     "cf": ("core", "b1", "c1", ("cap_cmim",)),
     "cc2": ("core", "c1", "b2", ("cap_cmim", "c")),
     "rf2": ("core", "b2", "nb", ("rppd",)),
@@ -65,7 +67,7 @@ def voltage(level, net):
 
 def read_core(netlist_path):
     text = Path(netlist_path).read_text()
-    core = netlist.read_subckt(text, "lna_core")
+    core = netlist.flat_subckt(text, "lna_core")
     return text, core
 
 

@@ -74,27 +74,70 @@ def parse_device(line):
     return Device(name, tuple(positional), kind, params, line)
 
 
-def read_subckt(text, name):
-    """The named subcircuit of a netlist text, with its devices."""
-    inside = None
+def read_subckts(text):
+    """Every complete subcircuit of a netlist text, by its name in lower case."""
+    found, inside = {}, None
     for line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
             if inside is not None:
                 raise NetlistError(f"nested .subckt {words[1]} inside {inside.name}")
-            if len(words) > 1 and words[1].lower() == name.lower():
-                ports = tuple(w for w in words[2:] if "=" not in w)
-                inside = Subckt(words[1], ports, [])
-            else:
-                inside = Subckt(words[1], (), None)
+            if len(words) < 2:
+                raise NetlistError(f"a .subckt without a name: {line!r}")
+            ports = tuple(w for w in words[2:] if "=" not in w)
+            inside = Subckt(words[1], ports, [])
         elif keyword == ".ends":
-            if inside is not None and inside.devices is not None:
-                return inside
+            # ngspice keeps the first of two definitions, so this does too
+            if inside is not None:
+                found.setdefault(inside.name.lower(), inside)
             inside = None
-        elif inside is not None and inside.devices is not None and not keyword.startswith("."):
+        elif inside is not None and not keyword.startswith("."):
             inside.devices.append(parse_device(line))
-    raise NetlistError(f"no complete .subckt {name} in the netlist")
+    return found
+
+
+def read_subckt(text, name):
+    """The named subcircuit of a netlist text, with its devices."""
+    subckt = read_subckts(text).get(name.lower())
+    if subckt is None:
+        raise NetlistError(f"no complete .subckt {name} in the netlist")
+    return subckt
+
+
+def flat_subckt(text, name):
+    """The named subcircuit with every call of a subcircuit of the same text expanded.
+
+    Expanded devices and inner nets are named as ngspice names them, the
+    instance and the local name joined by a dot, so the extracted core (flat)
+    and the schematic core (one subcircuit a block) read alike.
+    """
+    subckts = read_subckts(text)
+    top = subckts.get(name.lower())
+    if top is None:
+        raise NetlistError(f"no complete .subckt {name} in the netlist")
+
+    def expand(subckt, prefix, nets, depth):
+        if depth > 20:
+            raise NetlistError(f"subcircuits nested more than 20 deep below {name}")
+        devices = []
+        for device in subckt.devices:
+            nodes = tuple(nets.get(n.lower(), f"{prefix}{n.lower()}") for n in device.nodes)
+            called = subckts.get(device.model.lower()) if device.name[0].lower() == "x" else None
+            if called is None:
+                if device.name[0].lower() not in "xrcl":
+                    raise NetlistError(f"cannot flatten device {device.name} of {subckt.name}")
+                devices.append(Device(prefix + device.name, nodes, device.model, device.params, device.line))
+                continue
+            if len(nodes) != len(called.ports):
+                raise NetlistError(f"{device.name} gives {len(nodes)} nodes to {called.name} "
+                                   f"of {len(called.ports)} ports")
+            inner = dict(zip((p.lower() for p in called.ports), nodes))
+            devices += expand(called, f"{prefix}{device.name.lower()}.", inner, depth + 1)
+        return devices
+
+    ports = {p.lower(): p.lower() for p in top.ports}
+    return Subckt(top.name, top.ports, expand(top, "", ports, 0))
 
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}

@@ -32,10 +32,13 @@ def typical_header():
     ])
 
 
+OSDI_MODELS = ("r3_cmc.osdi", "psp103.osdi")
+
+
 def write_spiceinit(folder):
-    """One thread, and the OSDI model that rppd needs."""
-    osdi = kit_models() / "osdi" / "r3_cmc.osdi"
-    (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
+    """One thread, and the OSDI models that rppd and the kit's MOS devices need."""
+    lines = ["set num_threads=1"] + [f"osdi '{kit_models() / 'osdi' / name}'" for name in OSDI_MODELS]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def run(deck, outputs, keep=None):

@@ -11,7 +11,7 @@ from docutils.core import publish_doctree
 
 from bablna import gather
 
-BENCHES = ["sparams", "noise", "startup", "power", "twotone", "overdrive", "function", "model"]
+BENCHES = ["sparams", "noise", "startup", "servo_loop", "power", "twotone", "overdrive", "function", "model"]
 
 
 def sim_folder(root, crossing="fast_hot_high", bench="sparams", values="sim_values.csv", table="sim_table.md"):

@@ -288,7 +288,41 @@ def test_prepare_copies_the_drawn_devices(tmp_path):
     assert "b_rl1 rep_rl1 0 v = v(vcc) - v(xlna.xcore.c1)" in replicas
     assert "b_cc2 rep_cc2 0 v = v(xlna.xcore.c1) - v(xlna.xcore.b2)" in replicas
     assert "b_rs3 rep_rs3 0 v = v(xlna.c2) - v(xlna.nl3)" in replicas
+    assert "b_rf1 rep_rf1 0 v = v(xlna.xcore.servo_out) - v(xlna.bias1)" in replicas
+    assert "psp103.osdi" in (tmp_path / "run" / ".spiceinit").read_text()
     assert f"r{modelrun.MARKER} {modelrun.MARKER} vss 1k" in (tmp_path / "run" / "core.spice").read_text()
+
+
+def schematic_core():
+    """The drawn core's schematic as signoff hands it over, every block's subcircuit before lna_core."""
+    blocks = [(ROOT / "ip" / f"{name}.sp").read_text()
+              for name in ("stage1", "stage2", "follower", "bias", "servo", "lna_core")]
+    return "".join(line + "\n" for block in blocks for line in block.splitlines()
+                   if not line.lower().startswith(".include"))
+
+
+def test_schematic_core_flattened():
+    core = netlist.flat_subckt(schematic_core(), "lna_core")
+    assert [d.name for d in core.between("vcc", "c1", ("rppd",))] == ["xs1.xrl1"]
+    assert [d.name for d in core.between("servo_out", "bias1", ("rppd",))] == ["xsv.xrf1"]
+    assert core.between("xsv.sense", "c1", ("rppd",))[0].params["l"] == "38u"
+    assert not modelrun.missing_nets(core)
+    print(f"  {len(core.devices)} devices, {len(core.nets())} nets")
+
+    # A call with a node too few must fail
+    with pytest.raises(netlist.NetlistError, match="gives 3 nodes to stage1"):
+        netlist.flat_subckt(schematic_core().replace("xs1 b1 c1 vcc vss stage1", "xs1 b1 c1 vcc stage1"),
+                            "lna_core")
+
+
+def test_schematic_core_gives_every_group(tmp_path):
+    header = tmp_path / "corner.lib"
+    header.write_text(".temp 27\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(schematic_core())
+    groups = modelrun.prepare(tmp_path / "run", header, cells, 27)
+    assert [d.name for d in groups["rf1"]] == ["xsv.xrf1"]
+    assert [d.name for d in groups["rl3"]] == ["xrl3"]
 
 
 def test_renamed_probe_net_fails(tmp_path):
