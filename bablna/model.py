@@ -27,8 +27,8 @@ SOURCE_OHM = 50.0
 
 # Largest rms misfit of each fit, relative to the quantity fitted, before it counts as undecided
 MISFIT = {"coil": 0.02, "ladder": 0.02, "stage1": 0.03, "stage2": 0.03, "follower": 0.02,
-          "output": 0.02, "feed": 0.02, "mirror node": 1e-4, "stage1 nonlinearity": 0.01,
-          "stage2 nonlinearity": 0.01, "follower junction": 0.01}
+          "output": 0.02, "feed": 0.02, "mirror node": 1e-4, "servo": 0.05,
+          "stage1 nonlinearity": 0.01, "stage2 nonlinearity": 0.01, "follower junction": 0.01}
 
 FIT_OUTPUTS = ("fit_op.raw", "fit_ac.raw", "fit_low.raw", "fit_iref_op.raw", "fit_iref_ac.raw",
                "fit_vdd_op.raw", "fit_vdd_ac.raw", "fit_noise.raw")
@@ -123,7 +123,7 @@ class FitRuns:
 
 
 def input_matching(runs):
-    """The ladder of section 2.1: C1, L1 to the decoupled bias node, and L2 to the first base."""
+    """The ladder of section 2.1: C1, L1 to bias1 and its C_dec, and L2 to the first base."""
     params = {}
 
     # Fit the coils to their own impedance
@@ -134,15 +134,18 @@ def input_matching(runs):
     params["l2"], rms = modelfit.fit_coil(runs.frequency, (rf_in - b1) / il2)
     check("coil", rms)
 
-    # Fit C1 and the bias node to their currents
+    # Fit C1 to its current
     source = (1 - runs.ac.absolute("p1")[runs.band]) / SOURCE_OHM
     values, rms = modelfit.fit_capacitance(runs.w, rf_in, source - il1 - il2, "cpad")
     check("ladder", rms)
     params.update(values)
-    values, rms = modelfit.fit_shunt(runs.w, bias1, il1, ("gbias1", "cdec"))
+
+    # Fit C_dec to the current that L1 and R_f1 together bring into bias1. The
+    # servo's current through R_f1 belongs to the bias block, not to the node.
+    values, rms = modelfit.fit_series_rc(runs.w, bias1, il1 + runs.group("rf1"), ("rdec", "cdec"))
     check("ladder", rms)
     params.update(values)
-    positive(params, ("l1", "l2", "cpad", "gbias1", "cdec"), "ladder")
+    positive(params, ("l1", "l2", "cpad", "rdec", "cdec"), "ladder")
     return params, {}
 
 
@@ -275,7 +278,7 @@ def output_follower(runs):
 
 
 def supply_and_bias(runs):
-    """The supply node with its decoupling and feed, and the mirror node behind R_f2."""
+    """The supply node with its decoupling and feed, the mirror node behind R_f2, and Q1's servo."""
     params = {"rdamp": runs.resistance("rdamp")}
     positive(params, ("rdamp",), "resistor")
     for name in ("cvcc", "cdamp"):
@@ -296,7 +299,17 @@ def supply_and_bias(runs):
     check("mirror node", rms)
     positive(values, ("rnb", "lnb"), "mirror node")
     params.update(values)
-    return params, {}
+
+    # Fit the servo's current through R_f1 against v(c1) at the same spacings
+    transadmittance = (runs.low.group("rf1") / runs.low.v("core", "c1"))[spot]
+    values, rms = modelfit.fit_servo(2 * np.pi * frequency[spot], transadmittance)
+    check("servo", rms)
+    params.update(values)
+    report = {"rf1_ohm": runs.resistance("rf1"), "servo_misfit": rms}
+    for f, value in zip(SPACINGS_HZ, transadmittance):
+        report[f"servo_{f / 1e6:g}mhz_ms"] = 1e3 * abs(value)
+        report[f"servo_{f / 1e6:g}mhz_deg"] = float(np.degrees(np.angle(value)))
+    return params, report
 
 
 def input_termination(params):
@@ -528,6 +541,9 @@ def run(arguments):
         "ceq_ff": report["ceq_ff"],
         "req_ohm": report["req_ohm"],
         "iq3_ma": report["iq3_ma"],
+        "gservo_ms": 1e3 * params["gservo"],
+        "fservo_mhz": 1e-6 * params["fservo"],
+        "servo_misfit": report["servo_misfit"],
     }
     return figures
 

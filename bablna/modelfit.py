@@ -23,8 +23,12 @@ class Equation:
     weight: np.ndarray
 
 
-def solve_linear(equations, names, limit=None):
-    """Real unknowns of complex linear equations, by least squares; returns values and rms."""
+def solve_linear(equations, names, signed=False):
+    """Real unknowns of complex linear equations, by least squares; returns values and rms.
+
+    Unknowns are kept from going negative unless signed is set, which leaves the
+    caller to refuse a solution of the wrong sign.
+    """
     rows, right = [], []
     for equation in equations:
         matrix = np.array([np.broadcast_to(c, equation.rhs.shape) for c in equation.columns]).T
@@ -42,9 +46,11 @@ def solve_linear(equations, names, limit=None):
     if np.linalg.matrix_rank(matrix / norms) < matrix.shape[1]:
         raise FitError("the equations do not decide " + ", ".join(names))
 
-    # Every unknown is a capacitance, conductance or inductance, so none is negative
-    result = lsq_linear(matrix / norms, rhs, bounds=(0, np.inf))
-    solution = result.x / norms
+    # Solve, bounded at zero unless signed
+    if signed:
+        solution = np.linalg.lstsq(matrix / norms, rhs, rcond=None)[0] / norms
+    else:
+        solution = lsq_linear(matrix / norms, rhs, bounds=(0, np.inf)).x / norms
     rms = float(np.sqrt(np.mean((matrix @ solution - rhs) ** 2)))
     return dict(zip(names, (float(v) for v in solution))), rms
 
@@ -144,15 +150,19 @@ def fit_follower(w, vb3, ve3, vcc, icc3, irb3, irpd, icout, beta):
     return solve_linear([base, emitter], ("cpi3", "cmu3", "cb3", "ge3", "ce3"))
 
 
-def fit_shunt(w, v, current, names=("g", "c")):
-    """Conductance and capacitance to ground that carry the current at the voltage."""
-    equation = Equation([v, 1j * w * v], current, 1 / np.abs(current))
-    return solve_linear([equation], names)
-
-
 def fit_capacitance(w, v, current, name="c"):
     equation = Equation([1j * w * v], current, 1 / np.abs(current))
     return solve_linear([equation], (name,))
+
+
+def fit_series_rc(w, v, current, names=("r", "c")):
+    """Series resistance and capacitance to ground: v = (r + 1/(jwc)) * current."""
+    equation = Equation([current, current / (1j * w)], v, 1 / np.abs(v))
+    values, rms = solve_linear([equation], (names[0], "elastance"), signed=True)
+    if not (values[names[0]] > 0 and values["elastance"] > 0):
+        raise FitError(f"the {names[0]} and {names[1]} fit gives no series resistance and capacitance: "
+                       f"{values[names[0]]:.4g} ohm, {values['elastance']:.4g} per F")
+    return {names[0]: values[names[0]], names[1]: 1 / values["elastance"]}, rms
 
 
 def fit_feed(w, v, current):
@@ -188,6 +198,29 @@ def fit_bias_node(w, impedance):
     r, l = series(c, g)
     rms = float(np.sqrt(np.mean(result.fun ** 2)))
     return {"rnb": float(r), "lnb": float(l), "cnb": float(c), "gnb": float(g)}, rms
+
+
+def fit_servo(w, transadmittance):
+    """Transconductance g/(1 + jw/wp) of the bias servo from its value at a few frequencies.
+
+    The inverse, 1/g + jw/(g wp), is linear in 1/g and 1/(g wp), and is fitted
+    relative to its size. Returns g and the pole in Hz.
+    """
+    w = np.asarray(w, dtype=float)
+    transadmittance = np.asarray(transadmittance, dtype=complex)
+    if w.ndim != 1 or w.size < 2 or transadmittance.shape != w.shape:
+        raise FitError(f"the servo is fitted at two or more frequencies, not {w.size} against "
+                       f"{transadmittance.size} values")
+    if not (np.all(np.isfinite(w)) and np.all(w > 0) and np.all(np.isfinite(transadmittance))
+            and np.all(transadmittance != 0)):
+        raise FitError("the servo's transadmittance or its frequencies are not finite and nonzero")
+    equation = Equation([np.ones_like(w), 1j * w], 1 / transadmittance, np.abs(transadmittance))
+    values, rms = solve_linear([equation], ("inverse", "slope"), signed=True)
+    if not (values["inverse"] > 0 and values["slope"] > 0):
+        raise FitError("the servo's current does not follow c1 with one pole: 1/g = "
+                       f"{values['inverse']:.4g} ohm, 1/(g wp) = {values['slope']:.4g} s ohm")
+    return {"gservo": 1 / values["inverse"],
+            "fservo": values["inverse"] / values["slope"] / (2 * np.pi)}, rms
 
 
 def polynomial_terms(current, slope, at):

@@ -108,6 +108,67 @@ def test_mirror_node_recovered_at_two_frequencies():
         assert values[name] == pytest.approx(value, rel=1e-3)
 
 
+SERVO_W = 2 * np.pi * np.array([10e6, 100e6])
+
+
+def servo_transadmittance(g, pole_hz, w=SERVO_W):
+    return g / (1 + 1j * w / (2 * np.pi * pole_hz))
+
+
+@pytest.mark.parametrize("g, pole_hz", [(0.6e-3, 60e6), (1.2e-3, 60e6), (0.6e-3, 30e6)])
+def test_servo_recovered_at_the_tone_spacings(g, pole_hz):
+    values, rms = modelfit.fit_servo(SERVO_W, servo_transadmittance(g, pole_hz))
+    print(f"  g {g * 1e3:g} mS, pole {pole_hz / 1e6:g} MHz: fitted {values['gservo'] * 1e3:.6g} mS, "
+          f"{values['fservo'] / 1e6:.6g} MHz, rms {rms:.1e}")
+    assert values["gservo"] == pytest.approx(g, rel=1e-6)
+    assert values["fservo"] == pytest.approx(pole_hz, rel=1e-6)
+    assert rms < 1e-9
+
+
+def test_servo_of_two_poles_shows_misfit():
+    # A second pole at 150 MHz takes 1.6 dB and 34 degrees more at 100 MHz, which one pole cannot follow
+    two_poles = servo_transadmittance(0.6e-3, 60e6) / (1 + 1j * SERVO_W / (2 * np.pi * 150e6))
+    values, rms = modelfit.fit_servo(SERVO_W, two_poles)
+    print(f"  fitted {values['gservo'] * 1e3:.4g} mS, {values['fservo'] / 1e6:.4g} MHz, rms {rms:.3f}")
+    with pytest.raises(FitError, match="undecided"):
+        model.check("servo", rms)
+
+
+@pytest.mark.parametrize("case", ["swapped sign", "rising", "one frequency", "short", "nan", "zero", "text"])
+def test_servo_refuses_bad_input(case):
+    w, ratio = SERVO_W, servo_transadmittance(0.6e-3, 60e6)
+    if case == "swapped sign":
+        ratio = -ratio
+    elif case == "rising":
+        ratio = np.conj(ratio)
+    elif case == "one frequency":
+        w, ratio = w[:1], ratio[:1]
+    elif case == "short":
+        ratio = ratio[:1]
+    elif case == "nan":
+        ratio[1] = np.nan
+    elif case == "zero":
+        ratio[0] = 0
+    else:
+        ratio = ["0.6m", "0.3m"]
+    with pytest.raises((FitError, ValueError)) as error:
+        modelfit.fit_servo(w, ratio)
+    print(f"  {case}: {error.value}")
+
+
+def test_decoupling_with_its_series_resistance_recovered():
+    r, c = 0.055, 5e-12
+    current = np.full(W.shape, 1e-3 + 0j)
+    values, rms = modelfit.fit_series_rc(W, (r + 1 / (1j * W * c)) * current, current, ("rdec", "cdec"))
+    print(f"  {values}, rms {rms:.1e}")
+    assert values["rdec"] == pytest.approx(r, rel=1e-6)
+    assert values["cdec"] == pytest.approx(c, rel=1e-6)
+
+    # The current counted the other way round is no capacitor
+    with pytest.raises(FitError, match="no series resistance"):
+        modelfit.fit_series_rc(W, (r + 1 / (1j * W * c)) * current, -current, ("rdec", "cdec"))
+
+
 @pytest.mark.parametrize("a3", [5.0, -5.0])
 def test_known_cubic_recovered(a3):
     # i = i0 + a1 v + a2 v^2 + a3 v^3, sampled as di/dv against i at seven bias points
