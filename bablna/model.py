@@ -140,12 +140,16 @@ def input_matching(runs):
     check("ladder", rms)
     params.update(values)
 
-    # Fit C_dec to the current that L1 and R_f1 together bring into bias1. The
-    # servo's current through R_f1 belongs to the bias block, not to the node.
-    values, rms = modelfit.fit_series_rc(runs.w, bias1, il1 + runs.group("rf1"), ("rdec", "cdec"))
+    # Copy the damping branch, and fit C_dec to the rest of the current that L1
+    # and R_f1 bring into bias1. The servo's current through R_f1 belongs to the
+    # bias block, not to the node.
+    params["rdb"] = runs.resistance("rdb")
+    params["cdb"] = runs.capacitance("cdb")
+    current = il1 + runs.group("rf1") - runs.group("rdb")
+    values, rms = modelfit.fit_series_rc(runs.w, bias1, current, ("rdec", "cdec"))
     check("ladder", rms)
     params.update(values)
-    positive(params, ("l1", "l2", "cpad", "rdec", "cdec"), "ladder")
+    positive(params, ("l1", "l2", "cpad", "rdec", "cdec", "rdb", "cdb"), "ladder")
     return params, {}
 
 

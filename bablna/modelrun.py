@@ -34,6 +34,8 @@ GROUPS = {
     "rb3": ("core", "b3", "vcc", ("rppd",)),
     "rpd": ("core", "e3", "vss", ("rppd",)),
     "cout": ("core", "e3", "rf_out", ("cap_cmim", "c")),
+    "rdb": ("top", "bias1", "ndb", ("rppd",)),
+    "cdb": ("top", "ndb", "vss", ("cap_cmim",)),
     "rs3": ("top", "c2", "nl3", ("rppd",)),
     "rl3": ("top", "vcc", "vcc_l3", ("rppd",)),
     "cl3": ("top", "vcc_l3", "vss", ("cap_cmim",)),

@@ -271,3 +271,26 @@ is lowest, so Ic1 was 6.3 % low there. 120 kohm in series with the reference
 side's base returns part of it, because the pair's beta follows Q1's (0.74 of
 it at tt and at slow_hot). Ic1's mean over 20 mismatch samples is now -3.1 %
 at slow_hot and +0.1 % at tt (schematic).
+
+The servo gave the input a negative conductance near 250 MHz
+------------------------------------------------------------
+
+With the servo in place, Rollett K fell to 1.22 at fast_cold on the schematic
+and to 0.74 on the extracted core, at 200 to 300 MHz. The servo's current into
+bias1 lags c1 by 150 degrees there, above its loop's crossing, so seen from
+rf_in through L1 it acts as a negative conductance. At those frequencies the
+input is nearly lossless (C1 and C_dec), so S11 passed 1 for a source that
+tunes out that capacitance. Leg A's mirror, which the servo replaced, had
+loaded bias1 with about 0.7 mS. bias1 is now damped by 95 ohm behind 10 pF at
+the top level, and K at fast_cold is 1.68 at 1.2 GHz, where it was before the
+servo (schematic). In the band C_dec shunts the branch, so S11 and the noise
+figure moved by under 0.01 dB, and the servo's phase margin rose by 5 to
+7 degrees.
+
+One mismatch sample had no operating point
+------------------------------------------
+
+With the damping branch, the sparams testbench's operating point failed at
+fast_cold for mismatch sample 13, with singular-matrix warnings on the
+reference chain. Every node now has 1 pS to ground (``rshunt`` in the
+configuration's spice options), and that sample converges.

@@ -16,6 +16,13 @@ xl2 rf_in b1 coil l=0.8n
 * C_dec, an RF ground for L1. With C1 and C_ac it sets the start-up time.
 xcdec bias1 vss cap_cmim w=57.7u l=57.7u
 
+* Damp bias1 from 100 MHz to 1 GHz, 95 ohm behind 10 pF. Above the servo's
+* crossing its current lags c1 by more than 90 degrees, so without a loss here
+* the input shows a negative conductance near 250 MHz and K falls under 1 at
+* fast_cold. In the band C_dec shunts the branch.
+xrdb bias1 ndb vss rppd w=4u l=1.2u b=0
+xcdb ndb vss cap_cmim w=81.6u l=81.6u
+
 * L3 and its feed. The 75 + 12 ohm drop sets Q2's Vce near 1.15 V at fast_cold, so
 * it stays under 1.5 V up to the rated input, and near 0.5 V at slow_hot, above the
 * 0.4 V bottom of the range that the HBT card is fitted over

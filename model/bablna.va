@@ -6,18 +6,20 @@
 module bablna(rf_in, rf_out, vss);
 inout rf_in, rf_out, vss;
 electrical rf_in, rf_out, vss;
-electrical bias1, ndec, servo, b1, b1i, c1, b2, b2i, nb, nbl, e2, e2j, c2, nl3, vccl3, vcc, vfeed, vdamp, b3, e3, e3j;
+electrical bias1, ndec, ndb, servo, b1, b1i, c1, b2, b2i, nb, nbl, e2, e2j, c2, nl3, vccl3, vcc, vfeed, vdamp, b3, e3, e3j;
 electrical l1n1, l1n2, l1n3, l2n1, l2n2, l2n3, l3n1, l3n2, l3n3;
 
 // Sections below are those of "Mathematical modelling of the LC-ladder and
 // capacitive shunt-shunt feedback LNA topology" (Weststrate and Sinha).
 
-// ladder, section 2.1: C1, L1 to bias1 and its C_dec, L2 to the first base
+// ladder, section 2.1: C1, L1 to bias1 with C_dec and its damping, L2 to the first base
 parameter real cpad = 170f from [0:inf);
 parameter real l1 = 3.5n from (0:inf);
 parameter real l2 = 0.8n from (0:inf);
 parameter real cdec = 5p from [0:inf);
 parameter real rdec = 55m from (0:inf);
+parameter real rdb = 95 from (0:inf);
+parameter real cdb = 10p from [0:inf);
 
 // bias: Q1's servo, a transconductance from c1 into bias1 with one pole
 parameter real gservo = 0.6m from [0:inf);
@@ -118,6 +120,8 @@ analog begin
         + white_noise(kt4 / (`COIL_SKIN2_R * lcore1 / 1n), "l1");
     I(bias1, ndec) <+ V(bias1, ndec) / rdec + white_noise(kt4 / rdec, "cdec");
     I(ndec, vss) <+ cdec * ddt(V(ndec, vss));
+    I(bias1, ndb) <+ V(bias1, ndb) / rdb + white_noise(kt4 / rdb, "rdb");
+    I(ndb, vss) <+ cdb * ddt(V(ndb, vss));
 
     // Q1's servo. The node servo follows c1 behind the pole, and the servo's
     // current into bias1 follows servo. Every node of the model sits at zero at

@@ -5,7 +5,7 @@ Macromodel gain against the closed form
 .param gm1=0.04 rl1=200 ic2=5m nvt2=25m rser2=1 re2=10 rs3=30 iq3=2m nvt3=25m rser3=5 rpd=200
 
 .model bablna_test bablna
-+ cpad=1e-18 l1=1e-3 l2=1e-15 cdec=0 rdec=1 gservo=0
++ cpad=1e-18 l1=1e-3 l2=1e-15 cdec=0 rdec=1 rdb=1 cdb=0 gservo=0
 + rb1=1e-3 cpi1=0 cbc=0 gm1={gm1} k2_1=0 k3_1=0 beta1=1e9 rl1={rl1} cl=0 rser1=0 ic1=1m
 + cc2=1e-6 rf2=1e9 rnb=1 lnb=1e-15 cnb=0 gnb=0
 + rb2=1e-3 cpi2=0 cmu2=0 cb2=0 ic2={ic2} nvt2={nvt2} rser2={rser2} beta2=1e9 re2={re2} cc2x=0
