@@ -284,8 +284,8 @@ tunes out that capacitance. Leg A's mirror, which the servo replaced, had
 loaded bias1 with about 0.7 mS. bias1 is now damped by 95 ohm behind 10 pF at
 the top level, and K at fast_cold is 1.68 at 1.2 GHz, where it was before the
 servo (schematic). In the band C_dec shunts the branch, so S11 and the noise
-figure moved by under 0.01 dB, and the servo's phase margin rose by 5 to
-7 degrees.
+figure moved by under 0.01 dB, and the servo's phase margin rose by about
+7 degrees (tt and fast_cold).
 
 One mismatch sample had no operating point
 ------------------------------------------
