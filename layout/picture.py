@@ -1,13 +1,12 @@
 # bablna core layout, rendered for its picture
 
-import ast
 import json
 import os
 
 import pya
 
 GDS = "build/gds/lna_core.gds"
-LAYOUT_SCRIPT = "layout/lna_core.py"
+DEVICES = "build/gds/lna_core_devices.json"
 OUT = "build/picture"
 WIDTH = 2400
 SIDE_PX = 150
@@ -21,56 +20,6 @@ LIGHTEN = 0.45
 CLUSTER_GAP = 3.0
 
 PINS = {"b1", "bias1", "c2", "rf_out", "iref", "vcc", "vss"}
-
-
-def read_sizes(path):
-    # Take SIZES from the layout script without running it
-    tree = ast.parse(open(path).read(), path)
-    for node in tree.body:
-        if isinstance(node, ast.Assign) and [t.id for t in node.targets if isinstance(t, ast.Name)] == ["SIZES"]:
-            return eval(compile(ast.Expression(node.value), path, "eval"), {"__builtins__": {}}, {"dict": dict})
-    raise RuntimeError(path + " has no SIZES")
-
-
-def microns(text):
-    return round(float(str(text).rstrip("u")), 3)
-
-
-def device_key(kind, params):
-    if kind == "npn13G2":
-        return (kind, int(params["Nx"]))
-    if kind in ("rppd", "cmim"):
-        return (kind, microns(params["w"]), microns(params["l"]))
-    return None
-
-
-def size_key(name, size):
-    if "nx" in size:
-        return ("npn13G2", size["nx"])
-    return ("cmim" if name.startswith("xc") else "rppd", microns(size["w"]), microns(size["l"]))
-
-
-def name_devices(top, sizes):
-    # Devices of one size take their names left to right in SIZES order,
-    # which follows the signal path and the bias legs
-    found = {}
-    for inst in top.each_inst():
-        if inst.cell.is_pcell_variant():
-            key = device_key(inst.cell.pcell_declaration().name(), inst.pcell_parameters_by_name())
-            if key:
-                found.setdefault(key, []).append(inst.dbbox())
-    boxes = {}
-    for key in dict.fromkeys(size_key(name, size) for name, size in sizes.items()):
-        names = [name for name, size in sizes.items() if size_key(name, size) == key]
-        placed = sorted(found.get(key, []), key=lambda box: (box.left, box.bottom))
-        counts = [sizes[name].get("units", sizes[name].get("segments", 1)) for name in names]
-        if len(names) == 1:
-            counts = [len(placed)]
-        if not placed or sum(counts) != len(placed):
-            raise RuntimeError("%d instances of %s in %s for %s" % (len(placed), key, GDS, " ".join(names)))
-        for name, count in zip(names, counts):
-            boxes[name], placed = placed[:count], placed[count:]
-    return boxes
 
 
 def clusters(boxes):
@@ -128,10 +77,10 @@ view.max_hier()
 cellview = view.active_cellview()
 top = cellview.cell
 core = top.dbbox()
-sizes = read_sizes(LAYOUT_SCRIPT)
-devices = name_devices(top, sizes)
+with open(DEVICES) as file:
+    devices = json.load(file)
 blocks = [{"device": name, "box": [box.left, box.bottom, box.right, box.top]}
-          for name in sizes for box in clusters(devices[name])]
+          for name, boxes in devices.items() for box in clusters([pya.DBox(*b) for b in boxes])]
 pins = find_pins(cellview.layout(), top)
 
 # Render the core at the scale that leaves the side margins for the names

@@ -23,12 +23,23 @@ NAMES = {
     "xq1a": "Q1", "xq1b": "Q1", "xrl1": "RL1", "xcf": "CF",
     "xcc2": "CC2", "xq2a": "Q2", "xq2b": "Q2", "xre2a": "RE2", "xre2b": "RE2",
     "xcc3": "CC3", "xrb3": "R_b3", "xq3": "Q3", "xrpd": "R_pd", "xcouta": "C_out", "xcoutb": "C_out",
-    "xqa": "xqa", "xrs": "R_s", "xrf1": "R_f1",
-    "xqb": "xqb", "xqb2": "xqb2", "xreb": "R_EB", "xreb2": "R_EB", "xrc": "R_c", "xrbb": "R_bb", "xrf2": "R_f2",
+    "xmd": "nmos mirror", "xms": "nmos mirror", "xmb": "nmos mirror",
+    "xmsc": "cascode", "xmca": "cascode", "xmcb": "cascode", "xrcas": "R_cas",
+    "xmpd": "pmos pair", "xmpo": "pmos pair",
+    "xqb": "xqb", "xqb2": "xqb2", "xreb": "R_EB", "xreb2": "R_EB", "xrbb": "R_bb", "xrf2": "R_f2",
+    "xrr": "R_ref", "xris": "R_is", "xrir": "R_ir", "xrx": "R_x", "xqs": "npn pair", "xqr": "npn pair",
+    "xrtail": "R_tail", "xmps": "servo pmos", "xmpr": "servo pmos", "xmos": "servo pmos", "xmor": "servo pmos",
+    "xrlift": "R_lift", "xmnd": "servo nmos", "xmno": "servo nmos", "xrf1": "R_f1",
+    "xqk": "kick", "xqkr": "kick", "xrkt": "R_kt", "xrk": "R_k", "xmk": "M_k",
 }
-LEG_A = {"xqa", "xrs", "xrf1"}
-LEG_B = {"xqb", "xqb2", "xreb", "xreb2", "xrc", "xrbb", "xrf2"}
-COLOURS = {"signal path": "#1030a0", "bias leg A": "#087a28", "bias leg B": "#a8107a", "pin": "#c81414"}
+MIRROR = {"xmd", "xms", "xmb", "xmsc", "xmca", "xmcb", "xrcas", "xmpd", "xmpo",
+          "xqb", "xqb2", "xreb", "xreb2", "xrbb", "xrf2"}
+SERVO = {"xrr", "xris", "xrir", "xrx", "xqs", "xqr", "xrtail", "xmps", "xmpr", "xmos", "xmor",
+         "xrlift", "xmnd", "xmno", "xrf1", "xqk", "xqkr", "xrkt", "xrk", "xmk"}
+COLOURS = {"signal path": "#1030a0", "bias mirror": "#a8107a", "bias servo": "#087a28", "pin": "#c81414"}
+
+# Blocks of one name closer than this (um) are drawn as one
+MERGE_GAP = 3.0
 
 
 class Box:
@@ -56,7 +67,28 @@ class Box:
 
 
 def group_of(device):
-    return "bias leg A" if device in LEG_A else "bias leg B" if device in LEG_B else "signal path"
+    return "bias mirror" if device in MIRROR else "bias servo" if device in SERVO else "signal path"
+
+
+def merged(blocks):
+    # Join the blocks of one name that touch or nearly touch, such as the
+    # interleaved devices of the servo's pair
+    blocks = list(blocks)
+    joined = True
+    while joined:
+        joined = False
+        for i in range(len(blocks)):
+            for j in range(i + 1, len(blocks)):
+                (name_a, group_a, a), (name_b, _, b) = blocks[i], blocks[j]
+                if name_a == name_b and a.grown(MERGE_GAP / 2).overlaps(b.grown(MERGE_GAP / 2)):
+                    blocks[i] = (name_a, group_a, Box(min(a.left, b.left), min(a.bottom, b.bottom),
+                                                      max(a.right, b.right), max(a.top, b.top)))
+                    del blocks[j]
+                    joined = True
+                    break
+            if joined:
+                break
+    return blocks
 
 
 # Read the blocks and pins that the render found
@@ -67,7 +99,8 @@ if missing:
     sys.exit("picture_names: no block name for " + " ".join(missing))
 core = Box(*found["core"])
 scale = found["scale"]
-blocks = [(NAMES[block["device"]], group_of(block["device"]), Box(*block["box"])) for block in found["blocks"]]
+blocks = merged((NAMES[block["device"]], group_of(block["device"]), Box(*block["box"]))
+                for block in found["blocks"])
 pins = found["pins"]
 
 # Size every name in um at the picture's scale

@@ -41,7 +41,7 @@ The figures below come from `make signoff` of 2026-12-23 on a fresh clone, which
 | Model S21 error at 6 GHz | at most 1 dB | 0.09 dB | slow_cold | model against extracted |
 | Model IIP3 error, 5.35 and 5.45 GHz at -40 dBm per tone | at most 2 dB | 0.53 dB | slow_hot | model against extracted |
 | Model noise figure error at 6 GHz | at most 0.5 dB | 0.17 dB | slow_cold | model against extracted |
-| Core area | | 37,648 um2 (408.4 x 92.2 um) | | layout |
+| Core area | | 39,563 um2 (429.1 x 92.2 um) | | layout |
 
 The rated maximum input is -24.5 dBm, one tone. The run ends SIGNOFF OPEN, with bias_stage1_mismatch the only row that fails, and the drawn core's own run (DRC, LVS, extraction and its S21 row) ends SIGNOFF PASS. The planted faults are caught: a Via2 array left out of R_f2's strap (LVS), a ten-times L3 feed resistor (S21) and R_pd drawn at a tenth of its width (the model's IIP3). What stays open is listed with its reason in `signoff/pending`, which CI prints: band selection, Q1's current over mismatch samples, and the S21 margin at the worst mismatch sample (0.61 dB against the 1 dB that the design aims for).
 
