@@ -483,3 +483,100 @@ sparams testbench run outside CI.
        corner up to 10 pH and fall under 1 at fast_cold from 15 pH, and the
        datasheet gives 10 pH as the limit for a test chip.
      - every row, doc/ground_return.csv
+
+
+Review of the model and the datasheet
+-------------------------------------
+
+These cases came from reading the model, its fit and decks, the netlists and
+a clean-clone sign-off run, and from runs outside CI with a second mismatch
+seed. The lines for B3, B4, S1 and S4 answer cases of the reviews of the
+band-selection and bias-servo plan and of its work items, which the servo
+closes. Figures named "sign-off run" are from ``make signoff`` of 2026-12-23
+on the extracted core with the servo drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - Q1's current over 40 startup samples at tt with a second seed had a
+       mean error of 7.0 % and a worst of 20.8 %, and 100 sparams samples
+       gave S11 of -9.90 dB at fast_cold and S21 of 14.04 dB at slow_hot.
+       Q1 and its single reference instance set the spread.
+     - serious
+     - Q1 is biased by the servo, which holds RL1's drop equal to that of
+       a share of iref across 18 units of RL1. Over the sign-off run's 20
+       samples the worst error is @E1_WORST@ and the sigma @E1_SIGMA@.
+     - bias_stage1_mismatch at every corner, s11_mismatch, s21_mismatch
+   * - E2
+     - The model's S11 error in dB read 3.65 dB at tt at the null near
+       4 GHz, where the reflection coefficients differ by under 0.05.
+     - moderate
+     - The model testbench prints the largest vector error of S11 from 3 to
+       10 GHz, and the datasheet's model table gives it beside the dB
+       figure, saying which is which.
+     - s11_vector_error_max, test of the vector error with a known answer
+   * - E3
+     - The servo senses c1's average drop, which RF can shift, and the
+       Vce, stage-2 mismatch and mu rows had little margin.
+     - serious
+     - Every overdrive, function and stability row runs with the servo.
+       Over the sign-off run, Vce up to the rated input is @E3_VCE@, Q2's
+       current over mismatch at most @E3_Q2@, mu at least @E3_MU@, and
+       input P1dB at least @E3_P1DB@. The servo holds Q1's mean current
+       under drive, which costs about 1.2 dB of input P1dB at 3 GHz against
+       a frozen bias (schematic, fast_cold, run outside CI), and leaves
+       @E3_P1DB_MARGIN@ of margin there. The model holds the servo as a
+       transconductance fitted at the 10 and 100 MHz tone spacings.
+     - overdrive_vce, overdrive_vce_each_tone, input_p1db, vce_min,
+       bias_stage2_mismatch, stability_mu, the model's servo fit
+   * - E4
+     - The model's fit was one 175-line function, and the two transistor
+       two-tone decks were copies.
+     - low
+     - The fit is one function a block, named after the reference's
+       sections (ladder, stage 1 in its CF loop, stage 2 with L3,
+       follower, supply and bias), and one two-tone deck takes its tones
+       and record length as parameters.
+     - the model's tests, make twotone-transistors
+   * - B3
+     - Band switches would eat the last S11 margin of the worst mismatch
+       sample.
+     - serious
+     - The servo landed first. The worst S11 over the sign-off run's
+       samples is @B3_S11@ and the worst S21 @B3_S21@.
+     - s11_mismatch, s21_mismatch
+   * - B4
+     - An npn mirror for the servo's share would add 14 % sigma, and a
+       pair of single npn instances 1.6 % of RL1's drop in offset.
+     - serious
+     - The share comes from an sg13_lv_nmos mirror of 40 um2 units at
+       about 0.2 V overdrive, the pair has four npn13G2 instances a side,
+       interleaved in one orientation, with an rppd tail, and c1 is sensed
+       through 10 kohm.
+     - bias_stage1_mismatch at every corner, make layout (DRC, LVS)
+   * - S1
+     - A share split from a resistor drop against an npn Vbe would be near
+       twice nominal at slow_cold and under half at slow_hot.
+     - serious
+     - All of iref goes into one nmos diode (the iref pin at 0.45 to
+       0.64 V), the share and leg B's feed are copies of it, leg B's
+       turned round by a pmos pair, and leg B's base compensation is
+       derived again (xrbb, 244 kohm).
+     - bias_stage1, bias_stage2 at every corner, the iref pin voltage
+   * - S4
+     - A stability figure taken through iref would pass a 35 degree loop,
+       because the nmos diode's pole hides the peaking.
+     - serious
+     - The servo_loop testbench injects an AC current, and separately a
+       1 uA step, into bias1 by its hierarchical name and reads the
+       servo's current through R_f1 from its two labelled ends. Over the
+       sign-off run the phase margin is at least @S4_PM@ and the gain
+       margin at least @S4_GM@.
+     - servo_phase_margin, servo_gain_margin with 10 and 22 pF DC blocks
