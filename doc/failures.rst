@@ -294,3 +294,17 @@ With the damping branch, the sparams testbench's operating point failed at
 fast_cold for mismatch sample 13, with singular-matrix warnings on the
 reference chain. Every node now has 1 pS to ground (``rshunt`` in the
 configuration's spice options), and that sample converges.
+
+Leg B rang after a fast supply edge
+-----------------------------------
+
+On the extracted core, startup_fast_ramp missed at fast_cold: 200 ns after a
+10 ns supply ramp behind the 22 pF DC block, a collector current was still
+2.24 % from its final value. Leg B of the bias rang for about 300 ns after the
+ramp, because the drain capacitance of xmpo and about 47 fF of wiring on nb,
+against the 244 kohm of xrbb, make its loop underdamped. The schematic has
+neither capacitance and settles. xcbb, a 100 fF cmim from nb to nbb, damps the
+loop and is drawn above CC3 beside the nb riser. The row is now 0.66 % at
+fast_cold and 0.02 % at slow_hot, and startup_dc_block is under 0.001 % at
+both (``signoff sim signoff/bablna.toml startup`` at each corner, extracted
+core).

@@ -30,6 +30,7 @@ xreb neb vss vss rppd w=4u l=15.20u b=0       ; 80 x RE2 for Q2's emitter drop p
 xqb2 nb nbb neb2 vss npn13G2 Nx=1             ; second draw, cuts the cells' share of Q2's mismatch by sqrt(2)
 xreb2 neb2 vss vss rppd w=4u l=15.20u b=0     ; as xreb
 xrbb nb nbb vss rppd w=1u l=938.2u b=0        ; 244k, see below
+xcbb nb nbb cap_cmim w=8.2u l=8.2u            ; 100 fF, damps leg B's ring after a fast supply edge (nb's drain and wiring capacitance against xrbb's 244k)
 xrf2 nb b2 vss rppd w=1u l=11.4u b=0          ; 3k, at least 2.5k (10 x RL1) at the bcs corner
 
 * Q2's base current comes out of leg B's fixed 150 uA, 27 uA of it at slow_hot,

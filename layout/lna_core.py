@@ -47,6 +47,7 @@ SIZES = {
     "xreb2": dict(w=2.0, l=15.2, units=2),
     "xrbb": dict(w=1.0, l=23.455, segments=40),
     "xrf2": dict(w=1.0, l=11.4),
+    "xcbb": dict(w=8.2, l=8.2),
     # bias servo
     "xrr": dict(w=1.0, l=1.66, units=2, segments=18),
     "xris": dict(w=1.0, l=38.0),
@@ -713,6 +714,18 @@ drop(nb_pin, nb_y[0], "M3")
 rect("M2", qb_base[0], qb_base[1], qb_base[0] + 0.8, nbb_y[1])
 rect("M2", nbb_pin[0], nbb_y[0], qb_base[0] + 0.8, nbb_y[1])
 drop(nbb_pin, nbb_y[0], "M2")
+
+# Place xcbb above CC3, right of the nb riser: nb on its top plate, nbb on
+# its bottom plate through a Metal4 line from beside xqb
+cbb = Cap("xcbb", nb_riser_x + 2.85, cc3.bottom[3] + 4.4)
+cbb_y = (cbb.top[1] + cbb.top[3]) / 2
+stack(nb_riser_x - 0.9, cbb_y - 0.9, nb_riser_x + 0.9, cbb_y + 0.9, "M3", "TM1")
+rect("TM1", nb_riser_x - 0.9, cbb_y - 0.9, cbb.top[0] + 1.0, cbb_y + 0.9)
+nbb_x = (cbb.bottom[0] + 0.6, cbb.bottom[0] + 2.6)
+stack(qb_base[0], nbb_y[0], qb_base[0] + 0.8, nbb_y[1], "M2", "M4")
+rect("M4", qb_base[0], nbb_y[0], nbb_x[1], nbb_y[1])
+rect("M4", nbb_x[0], nbb_y[0], nbb_x[1], cbb.bottom[1])
+stack(nbb_x[0], cbb.bottom[1] - 1.8, nbb_x[1], cbb.bottom[1] + 0.2, "M4", "M5")
 
 # Place the follower: xrb3 beside xcc3, Q3 with xrpd under it
 r3 = SIZES["xrpd"]

@@ -26,14 +26,14 @@ NAMES = {
     "xmd": "nmos mirror", "xms": "nmos mirror", "xmb": "nmos mirror",
     "xmsc": "cascode", "xmca": "cascode", "xmcb": "cascode", "xrcas": "R_cas",
     "xmpd": "pmos pair", "xmpo": "pmos pair",
-    "xqb": "xqb", "xqb2": "xqb2", "xreb": "R_EB", "xreb2": "R_EB", "xrbb": "R_bb", "xrf2": "R_f2",
+    "xqb": "xqb", "xqb2": "xqb2", "xreb": "R_EB", "xreb2": "R_EB", "xrbb": "R_bb", "xcbb": "C_bb", "xrf2": "R_f2",
     "xrr": "R_ref", "xris": "R_is", "xrir": "R_ir", "xrx": "R_x", "xqs": "npn pair", "xqr": "npn pair",
     "xrtail": "R_tail", "xmps": "servo pmos", "xmpr": "servo pmos", "xmos": "servo pmos", "xmor": "servo pmos",
     "xrlift": "R_lift", "xmnd": "servo nmos", "xmno": "servo nmos", "xrf1": "R_f1",
     "xqk": "kick", "xqkr": "kick", "xrkt": "R_kt", "xrk": "R_k", "xmk": "M_k",
 }
 MIRROR = {"xmd", "xms", "xmb", "xmsc", "xmca", "xmcb", "xrcas", "xmpd", "xmpo",
-          "xqb", "xqb2", "xreb", "xreb2", "xrbb", "xrf2"}
+          "xqb", "xqb2", "xreb", "xreb2", "xrbb", "xcbb", "xrf2"}
 SERVO = {"xrr", "xris", "xrir", "xrx", "xqs", "xqr", "xrtail", "xmps", "xmpr", "xmos", "xmor",
          "xrlift", "xmnd", "xmno", "xrf1", "xqk", "xqkr", "xrkt", "xrk", "xmk"}
 COLOURS = {"signal path": "#1030a0", "bias mirror": "#a8107a", "bias servo": "#087a28", "pin": "#c81414"}
