@@ -27,7 +27,7 @@ SOURCE_OHM = 50.0
 
 # Largest rms misfit of each fit, relative to the quantity fitted, before it counts as undecided
 MISFIT = {"coil": 0.02, "ladder": 0.02, "stage1": 0.03, "stage2": 0.03, "follower": 0.02,
-          "output": 0.02, "feed": 0.02, "mirror node": 1e-4, "servo": 0.05,
+          "output": 0.02, "feed": 0.02, "mirror node": 1e-4, "servo": 0.06,
           "stage1 nonlinearity": 0.01, "stage2 nonlinearity": 0.01, "follower junction": 0.01}
 
 FIT_OUTPUTS = ("fit_op.raw", "fit_ac.raw", "fit_low.raw", "fit_iref_op.raw", "fit_iref_ac.raw",

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import least_squares, lsq_linear
+from scipy.optimize import brentq, least_squares, lsq_linear
 
 # Coil shape of ip/coil.sp, per nH of core inductance
 COIL_CORE = 1.3423
@@ -174,30 +174,39 @@ def fit_feed(w, v, current):
 def fit_bias_node(w, impedance):
     """Mirror node that has the measured impedance at exactly two frequencies.
 
-    The network is r + jwl in parallel with c and a conductance g. For given c and
-    g the series branch follows from the first frequency; c and g are then chosen
-    to give the second frequency too.
+    The network is a series r into g, c and l in parallel to ground. For a given r
+    both frequencies must give the same g, which fixes r; c and 1/l then follow
+    from the two susceptances, which are linear in them.
     """
     if len(w) != 2:
         raise FitError("the mirror node is fitted at exactly two frequencies")
     (w1, w2), (z1, z2) = w, impedance
 
-    def series(c, g):
-        branch = 1 / (1 / z1 - 1j * w1 * c - g)
-        return branch.real, branch.imag / w1
+    def mismatch(r):
+        return (1 / (z1 - r)).real - (1 / (z2 - r)).real
 
-    def residual(p):
-        c, g = p * scale
-        r, l = series(c, g)
-        model = 1 / (1 / (r + 1j * w2 * l) + 1j * w2 * c + g)
-        return stacked(np.atleast_1d((model - z2) / abs(z2)))
+    # Find r where both frequencies give one g, below the smaller resistance
+    top = min(z1.real, z2.real)
+    if not top > 0:
+        raise FitError(f"the mirror node's resistance is not positive: {z1:.4g}, {z2:.4g} ohm")
+    grid = np.linspace(0, top, 4001)[:-1]
+    values = np.array([mismatch(r) for r in grid])
+    crossings = np.nonzero(np.sign(values[:-1]) != np.sign(values[1:]))[0]
+    solutions = []
+    for k in crossings:
+        r = brentq(mismatch, grid[k], grid[k + 1], xtol=1e-12 * top)
+        y1, y2 = 1 / (z1 - r), 1 / (z2 - r)
+        c, inverse_l = np.linalg.solve([[w1, -1 / w1], [w2, -1 / w2]], [y1.imag, y2.imag])
+        if y1.real > 0 and c > 0 and inverse_l > 0:
+            solutions.append({"rnb": float(r), "lnb": float(1 / inverse_l), "cnb": float(c), "gnb": float(y1.real)})
+    if not solutions:
+        raise FitError(f"no series r into g, c and l gives the mirror node's {z1:.4g} and {z2:.4g} ohm")
 
-    scale = np.array([1e-12, 1e-4])
-    result = least_squares(residual, [0.5, 1.0], bounds=([0, 0], [np.inf, np.inf]))
-    c, g = result.x * scale
-    r, l = series(c, g)
-    rms = float(np.sqrt(np.mean(result.fun ** 2)))
-    return {"rnb": float(r), "lnb": float(l), "cnb": float(c), "gnb": float(g)}, rms
+    # Keep the solution with the smallest series resistance, and give its misfit
+    best = min(solutions, key=lambda v: v["rnb"])
+    model = [best["rnb"] + 1 / (best["gnb"] + 1j * x * best["cnb"] + 1 / (1j * x * best["lnb"])) for x in (w1, w2)]
+    rms = float(np.sqrt(np.mean(np.abs((np.array(model) - np.array([z1, z2])) / np.abs([z1, z2])) ** 2)))
+    return best, rms
 
 
 def fit_servo(w, transadmittance):

@@ -162,8 +162,8 @@ analog begin
     // coupling into stage 2, and its base feed R_f2 from the mirror node
     I(c1, b2) <+ cc2 * ddt(V(c1, b2));
     I(b2, nb) <+ V(b2, nb) / rf2 + white_noise(kt4 / rf2, "rf2");
-    I(nb, vss) <+ cnb * ddt(V(nb, vss)) + gnb * V(nb, vss) + white_noise(kt4 * gnb, "bias2");
     I(nb, nbl) <+ V(nb, nbl) / rnb + white_noise(kt4 / rnb, "bias2");
+    I(nbl, vss) <+ cnb * ddt(V(nbl, vss)) + gnb * V(nbl, vss) + white_noise(kt4 * gnb, "bias2");
     V(nbcoil) <+ lnb * ddt(I(nbcoil));
     I(b2, vss) <+ cb2 * ddt(V(b2, vss));
 

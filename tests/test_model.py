@@ -99,13 +99,25 @@ def test_coil_has_q_of_five():
 
 def test_mirror_node_recovered_at_two_frequencies():
     w = 2 * np.pi * np.array([10e6, 100e6])
-    r, l, c, g = 400.0, 22e-6, 0.4e-12, 2e-4
-    impedance = 1 / (1 / (r + 1j * w * l) + 1j * w * c + g)
+    r, l, c, g = 800.0, 41e-6, 2.6e-12, 5.6e-4
+    impedance = r + 1 / (g + 1j * w * c + 1 / (1j * w * l))
     values, rms = modelfit.fit_bias_node(w, impedance)
     print(f"  {values}, rms {rms:.2e}")
     assert rms < 1e-6
     for name, value in (("rnb", r), ("lnb", l), ("cnb", c), ("gnb", g)):
         assert values[name] == pytest.approx(value, rel=1e-3)
+
+
+def test_mirror_node_with_negative_resistance_refused():
+    # A ringing node: 100 MHz shows a negative resistance, which no passive network gives
+    w = 2 * np.pi * np.array([10e6, 100e6])
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_bias_node(w, np.array([668.2 + 1485.1j, -1356.7 - 5697.5j]))
+
+
+def test_mirror_node_at_one_frequency_refused():
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_bias_node(np.array([2 * np.pi * 10e6]), np.array([800 + 600j]))
 
 
 SERVO_W = 2 * np.pi * np.array([10e6, 100e6])
