@@ -712,9 +712,7 @@ def figures_rst(path, corners, selection=DATASHEET_FIGURES):
             where = f"{path}: {bench}.{figure} at {' '.join(part for part in (corner, at) if part)}"
             if line is None or not line["value"]:
                 raise GatherError(f"{where}: not printed")
-            if len(line["value"].split()) != 1:
-                raise GatherError(f"{where}: printed more than once ({line['value']})")
-            cell = figure_number(line["value"], scale, where)
+            cell = figure_number(single_value(line["value"], where), scale, where)
             if line["samples"]:
                 least = figure_number(line["least"], scale, where)
                 greatest = figure_number(line["greatest"], scale, where)
@@ -734,6 +732,20 @@ def figures_rst(path, corners, selection=DATASHEET_FIGURES):
     text += list_table("Printed figures at every corner", ["Figure", "Unit"] + corners + ["Testbench", "Source"],
                        rows)
     return "\n".join(text)
+
+
+def single_value(text, where):
+    """One figure from a testbench's prints of it. A figure that a meas and an echo
+    both print differs only in its printed digits, so prints within 1e-5 of each
+    other count as one."""
+    words = text.split()
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise GatherError(f"{where}: not a number ({text})") from None
+    if not values or any(abs(v - values[0]) > 1e-5 * abs(values[0]) for v in values[1:]):
+        raise GatherError(f"{where}: printed more than once ({text})")
+    return words[0]
 
 
 def write_text(path, text):

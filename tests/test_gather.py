@@ -692,6 +692,23 @@ def test_figures_rst_reads_a_setting(tmp_path):
     assert "startup.ic1 at tt: not printed" in str(error.value)
 
 
+def test_figures_rst_takes_one_figure_printed_twice(tmp_path):
+    # A meas and an echo print one crossing, 23.65537 MHz, to 7 and 6 digits;
+    # 23.6 and 23.7 MHz printed for one figure are refused
+    path = tmp_path / "figures.csv"
+    header = ",".join(gather.FIGURE_COLUMNS)
+    path.write_text("# run: repeat test run\n# read from: nowhere\n" + header + "\n"
+                    "servo_loop,loop_crossing_hz,tt,cac=10p,2.365537e+07 2.36554E+07,,,,,,,extracted\n"
+                    "servo_loop,loop_crossing_hz,slow_hot,cac=10p,2.36e+07 2.37e+07,,,,,,,extracted\n")
+    chosen = [("servo_loop", "loop_crossing_hz", "Loop crossing", "MHz", 1e-6, "cac=10p")]
+    found = cells_by_row(rst_tables(gather.figures_rst(path, ["tt"], chosen))[1]
+                         ["Printed figures at every corner"])
+    assert found["Loop crossing"]["tt"] == "23.66"
+    with pytest.raises(gather.GatherError) as error:
+        gather.figures_rst(path, ["tt", "slow_hot"], chosen)
+    assert "printed more than once" in str(error.value)
+
+
 @pytest.mark.parametrize("selection, reason", [
     ([("startup", "supply_mw", "Supply power", "mW", 1.0)], "startup.supply_mw at tt: not printed"),
     ([("model", "gm1", "gm1", "mS", 1e3), ("startup", "early", "Early currents", "A", 1.0)],
