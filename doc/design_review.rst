@@ -512,7 +512,7 @@ on the extracted core with the servo drawn.
      - serious
      - Q1 is biased by the servo, which holds RL1's drop equal to that of
        a share of iref across 18 units of RL1. Over the sign-off run's 20
-       samples the worst error is @E1_WORST@ and the sigma @E1_SIGMA@.
+       samples the worst error is 5.06 % (fast_cold) and the sigma 1.5 % or less at every corner.
      - bias_stage1_mismatch at every corner, s11_mismatch, s21_mismatch
    * - E2
      - The model's S11 error in dB read 3.65 dB at tt at the null near
@@ -527,12 +527,12 @@ on the extracted core with the servo drawn.
        Vce, stage-2 mismatch and mu rows had little margin.
      - serious
      - Every overdrive, function and stability row runs with the servo.
-       Over the sign-off run, Vce up to the rated input is @E3_VCE@, Q2's
-       current over mismatch at most @E3_Q2@, mu at least @E3_MU@, and
-       input P1dB at least @E3_P1DB@. The servo holds Q1's mean current
+       Over the sign-off run, Vce up to the rated input is 1.469 V (fast_cold, 10 GHz), Q2's
+       current over mismatch at most 6.90 % (tt), mu at least 1.026 (fast_cold), and
+       input P1dB at least -29.11 dBm (fast_cold, 3 GHz). The servo holds Q1's mean current
        under drive, which costs about 1.2 dB of input P1dB at 3 GHz against
        a frozen bias (schematic, fast_cold, run outside CI), and leaves
-       @E3_P1DB_MARGIN@ of margin there. The model holds the servo as a
+       0.89 dB of margin there. The model holds the servo as a
        transconductance fitted at the 10 and 100 MHz tone spacings.
      - overdrive_vce, overdrive_vce_each_tone, input_p1db, vce_min,
        bias_stage2_mismatch, stability_mu, the model's servo fit
@@ -550,7 +550,7 @@ on the extracted core with the servo drawn.
        sample.
      - serious
      - The servo landed first. The worst S11 over the sign-off run's
-       samples is @B3_S11@ and the worst S21 @B3_S21@.
+       samples is -10.58 dB (slow_hot) and the worst S21 14.50 dB (slow_hot).
      - s11_mismatch, s21_mismatch
    * - B4
      - An npn mirror for the servo's share would add 14 % sigma, and a
@@ -577,6 +577,6 @@ on the extracted core with the servo drawn.
      - The servo_loop testbench injects an AC current, and separately a
        1 uA step, into bias1 by its hierarchical name and reads the
        servo's current through R_f1 from its two labelled ends. Over the
-       sign-off run the phase margin is at least @S4_PM@ and the gain
-       margin at least @S4_GM@.
+       sign-off run the phase margin is at least 61.6 degrees and the gain
+       margin at least 29.6 dB.
      - servo_phase_margin, servo_gain_margin with 10 and 22 pF DC blocks

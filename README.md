@@ -23,27 +23,31 @@ The figures below come from `make signoff` of 2026-12-23 on a fresh clone, which
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| S11, 3 to 10 GHz | at most -7 dB | -12.95 dB | slow_hot | extracted |
-| S21, 3 to 10 GHz | at least 13 dB | 15.22 dB | slow_hot | extracted |
-| Noise figure, 3 to 10 GHz | at most 5.5 dB | 4.54 dB | slow_hot | extracted |
-| Rollett K, 0.1 to 30 GHz | above 1 | 1.68 | fast_cold | extracted |
-| Edwards-Sinsky mu, 0.1 to 30 GHz | above 1 | 1.024 | fast_cold | extracted |
-| Start-up, 200 ns after a 1 us ramp | at most 2 % | 0.0002 % | slow_hot | extracted |
-| Supply power at 1.4 V | at most 15 mW | 13.7 mW | tt | extracted |
-| S21 over 20 mismatch samples | at least 13 dB | 13.61 dB | slow_hot, sample 17 | extracted |
-| S11 over 20 mismatch samples | at most -7 dB | -7.89 dB | fast_cold, sample 17 | extracted |
-| IIP3 at -30 dBm per tone, 5.35 and 5.45 GHz | at least -22 dBm | -20.0 dBm | fast_cold | extracted |
-| Highest Vce up to the rated input, -24.5 dBm | at most 1.5 V | 1.492 V | fast_cold, 10 GHz | extracted |
-| Highest Vce up to each tone's 1 dB compression point | at most 1.5 V | 1.478 V | fast_cold, 10 GHz | extracted |
-| Input 1 dB compression, 3, 6 and 10 GHz | at least -30 dBm | -27.9 dBm | slow_cold, 3 GHz | extracted |
-| Q1 current over 20 mismatch samples | at most 10 % | 30.1 % (missed) | tt, sample 17 | extracted |
-| IIP3 of the model, 5.40 and 5.41 GHz at -40 dBm per tone | at least -22 dBm | -16.8 dBm | slow_cold | model |
+| S11, 3 to 10 GHz | at most -7 dB | -12.05 dB | slow_hot | extracted |
+| S21, 3 to 10 GHz | at least 13 dB | 14.79 dB | slow_hot | extracted |
+| Noise figure, 3 to 10 GHz | at most 5.5 dB | 4.67 dB | slow_hot | extracted |
+| Rollett K, 0.1 to 30 GHz | above 1 | 1.83 | fast_cold | extracted |
+| Edwards-Sinsky mu, 0.1 to 30 GHz | above 1 | 1.026 | fast_cold | extracted |
+| Start-up, 200 ns after a 1 us ramp | at most 2 % | 0.0006 % | slow_cold | extracted |
+| Start-up, 200 ns after a 10 ns ramp, 22 pF DC block | at most 2 % | 1.50 % | slow_cold | extracted |
+| Supply power at 1.4 V | at most 15 mW | 14.0 mW | tt | extracted |
+| S21 over 20 mismatch samples | at least 13 dB | 14.50 dB | slow_hot, sample 19 | extracted |
+| S11 over 20 mismatch samples | at most -7 dB | -10.58 dB | slow_hot, sample 18 | extracted |
+| IIP3 at -30 dBm per tone, 5.35 and 5.45 GHz | at least -22 dBm | -19.6 dBm | fast_cold | extracted |
+| Highest Vce up to the rated input, -24.5 dBm | at most 1.5 V | 1.469 V | fast_cold, 10 GHz | extracted |
+| Highest Vce up to each tone's 1 dB compression point | at most 1.5 V | 1.395 V | fast_cold, 3 GHz | extracted |
+| Input 1 dB compression, 3, 6 and 10 GHz | at least -30 dBm | -29.1 dBm | fast_cold, 3 GHz | extracted |
+| Q1 current over 20 mismatch samples | at most 10 % | 5.06 % | fast_cold, sample 17 | extracted |
+| Q2 current over 20 mismatch samples | at most 10 % | 6.90 % | tt, sample 18 | extracted |
+| Servo phase margin, 10 and 22 pF DC block | at least 45 deg | 61.6 deg | fast_cold, 10 pF | extracted |
+| Servo gain margin, 10 and 22 pF DC block | at least 10 dB | 29.6 dB | fast_cold, 10 pF | extracted |
+| IIP3 of the model, 5.40 and 5.41 GHz at -40 dBm per tone | at least -22 dBm | -17.5 dBm | slow_cold | model |
 | Model S21 error at 6 GHz | at most 1 dB | 0.09 dB | slow_cold | model against extracted |
-| Model IIP3 error, 5.35 and 5.45 GHz at -40 dBm per tone | at most 2 dB | 0.53 dB | slow_hot | model against extracted |
-| Model noise figure error at 6 GHz | at most 0.5 dB | 0.17 dB | slow_cold | model against extracted |
+| Model IIP3 error, 5.35 and 5.45 GHz at -40 dBm per tone | at most 2 dB | 0.50 dB | slow_hot | model against extracted |
+| Model noise figure error at 6 GHz | at most 0.5 dB | 0.19 dB | slow_cold | model against extracted |
 | Core area | | 39,563 um2 (429.1 x 92.2 um) | | layout |
 
-The rated maximum input is -24.5 dBm, one tone. The run ends SIGNOFF OPEN, with bias_stage1_mismatch the only row that fails, and the drawn core's own run (DRC, LVS, extraction and its S21 row) ends SIGNOFF PASS. The planted faults are caught: a Via2 array left out of R_f2's strap (LVS), a ten-times L3 feed resistor (S21) and R_pd drawn at a tenth of its width (the model's IIP3). What stays open is listed with its reason in `signoff/pending`, which CI prints: band selection, Q1's current over mismatch samples, and the S21 margin at the worst mismatch sample (0.61 dB against the 1 dB that the design aims for).
+The rated maximum input is -24.5 dBm, one tone. Both runs end SIGNOFF PASS: every row of the amplifier's configuration is met at every corner, and the drawn core's own run (DRC, LVS, extraction and its S21 row) passes. The planted faults are caught: a Via2 array left out of R_f2's strap (LVS), a ten-times L3 feed resistor (S21), R_pd drawn at a tenth of its width (the model's IIP3), and the servo's inputs swapped in the schematic and the layout alike (Q1's current). What stays open is listed with its reason in `signoff/pending`, which CI prints: band selection, which is not built yet.
 
 ## Ports
 
@@ -66,7 +70,7 @@ make signoff    # the drawn core's DRC, LVS and extraction, then every testbench
 make test       # the measurement code's tests on small ngspice decks
 ```
 
-`make signoff` took 5.4 minutes on 8 cores on a fresh clone with an empty HOME.
+`make signoff` took 14.1 minutes on 8 cores on a fresh clone with an empty HOME. Most of it is the overdrive testbench, about 4.5 minutes a tone and corner on one core.
 
 | Target | What it does |
 |---|---|
