@@ -330,3 +330,11 @@ slow_cold, where the servo's current at 100 MHz is larger than one pole with
 that phase gives, and the bound of 0.05 stopped the run. The bound is now
 0.06, and the model's IIP3 stays within 0.24 dB of the transistors' there
 (model_iip3_agreement, signoff sim of the model bench at slow_cold).
+
+A figure printed twice stopped the datasheet's tables
+-----------------------------------------------------
+
+The servo_loop testbench prints its crossing and DC gain once from meas and
+once from echo, to 7 and 6 digits, and ``make results`` refused both as a
+figure printed more than once. A figure's prints now count as one where they
+agree to 1e-5, and prints that differ more are still refused.
