@@ -86,7 +86,7 @@ make test       # the measurement code's tests on small ngspice decks
 | `make crossings` | runs every testbench at the thirteen crossings of the operating ranges into `doc/crossings.csv` |
 | `make ground-return` | sweeps the ground inductance shared with an off-chip load at every corner into `doc/ground_return.csv`, and prints the largest value met everywhere |
 
-After a sign-off run, `make results plots` brings the datasheet in line with it. `make crossings` and `make ground-return` run two simulations at once (`JOBS=4` runs four). With four, the crossings took 23 minutes on the extracted core.
+After a sign-off run, `make results plots` brings the datasheet in line with it. `make crossings` and `make ground-return` run two simulations at once (`JOBS=4` runs four). With six, the crossings took 44 minutes on the extracted core, beside other runs.
 
 To use the amplifier in your own deck, include `ip/lna.sp` and instantiate `lna rf_in rf_out iref vcc vss`. Do not name the ground net gnd, because ngspice takes a node of that name as node 0 in every subcircuit and any return impedance you give it is lost. Load the kit's corner libraries (the MOS libraries too, for the bias mirror and the servo), the r3_cmc OSDI model that rppd needs and the psp103 OSDI model of the MOS devices.
 
