@@ -9,7 +9,7 @@ Supply resonance made the amplifier potentially unstable
 --------------------------------------------------------
 
 With 10 pF of on-chip supply decoupling behind the testbench's 0.5 nH feed,
-Rollett K fell to -1.1 at 2.2 GHz at tt and |S22| rose above 0 dB there. The
+Rollett K fell to -1.1 at 2.2 GHz at tt and S22 rose above 0 dB there. The
 feed and the decoupling ring at 2.25 GHz, and stage 1, the L3 feed and the
 follower's collector all share that supply, so it closes a loop around the
 amplifier. The fix is a damped decoupling branch of 29 pF behind 3 ohm (rppd)
