@@ -675,13 +675,19 @@ def test_known_figures_rst(tmp_path, corners):
     assert found["S21 at 1 GHz"]["slow_hot"] == "5.102 (5 to 5.3 over 2 samples, mean 5.15, sigma 0.2121)"
 
 
+def figures_file(folder, run, *lines):
+    """A figures.csv of the given lines under its header, as make results writes it."""
+    path = folder / "figures.csv"
+    header = ",".join(gather.FIGURE_COLUMNS)
+    path.write_text(f"# run: {run}\n# read from: nowhere\n" + "\n".join([header, *lines]) + "\n")
+    return path
+
+
 def test_figures_rst_reads_a_setting(tmp_path):
     # Only the runs at cac=22p printed this figure, 1.5 and 2.5 mA at tt, 2 and 4 mA at slow_hot
-    path = tmp_path / "figures.csv"
-    header = ",".join(gather.FIGURE_COLUMNS)
-    path.write_text("# run: setting test run\n# read from: nowhere\n" + header + "\n"
-                    "startup,ic1,tt,cac=22p,1.5e-3,,,,,,,extracted\n"
-                    "startup,ic1,slow_hot,cac=22p,2.5e-3,2,2e-3,4e-3,3e-3,1.414e-3,,extracted\n")
+    path = figures_file(tmp_path, "setting test run",
+                        "startup,ic1,tt,cac=22p,1.5e-3,,,,,,,extracted",
+                        "startup,ic1,slow_hot,cac=22p,2.5e-3,2,2e-3,4e-3,3e-3,1.414e-3,,extracted")
     chosen = [("startup", "ic1", "Q1 current", "mA", 1e3, "cac=22p")]
     found = cells_by_row(rst_tables(gather.figures_rst(path, ["tt", "slow_hot"], chosen))[1]
                          ["Printed figures at every corner"])
@@ -695,11 +701,9 @@ def test_figures_rst_reads_a_setting(tmp_path):
 def test_figures_rst_takes_one_figure_printed_twice(tmp_path):
     # A meas and an echo print one crossing, 23.65537 MHz, to 7 and 6 digits;
     # 23.6 and 23.7 MHz printed for one figure are refused
-    path = tmp_path / "figures.csv"
-    header = ",".join(gather.FIGURE_COLUMNS)
-    path.write_text("# run: repeat test run\n# read from: nowhere\n" + header + "\n"
-                    "servo_loop,loop_crossing_hz,tt,cac=10p,2.365537e+07 2.36554E+07,,,,,,,extracted\n"
-                    "servo_loop,loop_crossing_hz,slow_hot,cac=10p,2.36e+07 2.37e+07,,,,,,,extracted\n")
+    path = figures_file(tmp_path, "repeat test run",
+                        "servo_loop,loop_crossing_hz,tt,cac=10p,2.365537e+07 2.36554E+07,,,,,,,extracted",
+                        "servo_loop,loop_crossing_hz,slow_hot,cac=10p,2.36e+07 2.37e+07,,,,,,,extracted")
     chosen = [("servo_loop", "loop_crossing_hz", "Loop crossing", "MHz", 1e-6, "cac=10p")]
     found = cells_by_row(rst_tables(gather.figures_rst(path, ["tt"], chosen))[1]
                          ["Printed figures at every corner"])
