@@ -1,13 +1,18 @@
 bablna S-parameters, 0.1 to 30 GHz
 .include ../ip/lna.sp
 
+* Supply feed and ground return inductances. The defaults are the bond wires
+* of every testbench; the supply-feed rows sweep both down to 0, a supply
+* decoupled on the board right at the pin.
+.param lfeed=0.5n lret=100p
+
 * supply through bond wire and package resistance
 vsup sup 0 {vdd}
-lsup sup sup_r 0.5n
+lsup sup sup_r {lfeed}
 rsup sup_r vcc 0.5
 
 * IP ground back to the source's ground through bond wire and package
-lvss vss vss_r 100p
+lvss vss vss_r {lret}
 rvss vss_r 0 0.1
 
 * PTAT reference, 200 uA at 27 C
