@@ -255,8 +255,8 @@ def output_follower(runs):
 
     # Fit the follower and the output node
     b3, e3 = runs.node("core", "b3"), runs.node("core", "e3")
-    vcc, out = runs.node("core", "vcc"), runs.node("core", "rf_out")
-    values, rms = modelfit.fit_follower(runs.w, b3, e3, vcc, runs.group("cc3"), runs.group("rb3"),
+    c3, out = runs.node("core", "c3"), runs.node("core", "rf_out")
+    values, rms = modelfit.fit_follower(runs.w, b3, e3, c3, runs.group("cc3"), runs.group("rb3"),
                                         runs.group("rpd"), runs.group("cout"), params["beta3"])
     check("follower", rms)
     positive(values, ("cpi3", "ge3"), "follower")
@@ -283,11 +283,11 @@ def output_follower(runs):
 
 def supply_and_bias(runs):
     """The supply node with its decoupling and feed, the mirror node behind R_f2, and Q1's servo."""
-    params = {"rdamp": runs.resistance("rdamp")}
-    positive(params, ("rdamp",), "resistor")
-    for name in ("cvcc", "cdamp"):
+    params = {name: runs.resistance(name) for name in ("rdamp", "rc3")}
+    positive(params, ("rdamp", "rc3"), "resistor")
+    for name in ("cdc3", "cdamp"):
         params[name] = runs.capacitance(name)
-    positive(params, ("cvcc", "cdamp"), "capacitor")
+    positive(params, ("cdc3", "cdamp"), "capacitor")
 
     # Fit the testbench's supply feed, which the model's supply node returns to
     values, rms = modelfit.fit_feed(runs.w, runs.ac.absolute("vcc")[runs.band], -runs.ac.i("lsup")[runs.band])

@@ -137,13 +137,13 @@ def fit_stage2(w, vb2, ve2, vc2, icc2, irf2, ire2, irs3, icc3, beta):
     return nonlinear(residual, names, [4, 7e-14, 3e-14, 2e-14, 0.15, 8e-14], scale)
 
 
-def fit_follower(w, vb3, ve3, vcc, icc3, irb3, irpd, icout, beta):
+def fit_follower(w, vb3, ve3, vc3, icc3, irb3, irpd, icout, beta):
     """Follower: emitter transconductance ge3 with base current ge3/(beta + 1), Cpi3
-    from b3 to e3, Cmu3 from b3 to the supply, Cb3 and Ce3 to ground."""
+    from b3 to e3, Cmu3 from b3 to the collector c3, Cb3 and Ce3 to ground."""
     jw = 1j * w
     vbe = vb3 - ve3
     zero = np.zeros_like(vb3)
-    base = Equation([jw * vbe, jw * (vb3 - vcc), jw * vb3, vbe / (beta + 1), zero],
+    base = Equation([jw * vbe, jw * (vb3 - vc3), jw * vb3, vbe / (beta + 1), zero],
                     icc3 - irb3, 1 / np.abs(icc3))
     emitter = Equation([jw * vbe, zero, zero, vbe, -jw * ve3],
                        irpd + icout, 1 / np.abs(icout))

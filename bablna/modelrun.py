@@ -13,9 +13,9 @@ from .spice import ROOT, write_spiceinit
 DECKS = ROOT / "model"
 
 # Nets of the core that the fit probes, and the marker that proves which core ran
-CORE_NETS = ("b1", "bias1", "servo_out", "c1", "b2", "nb", "e2a", "e2b", "c2", "b3", "e3", "rf_out",
+CORE_NETS = ("b1", "bias1", "servo_out", "c1", "b2", "nb", "e2a", "e2b", "c2", "b3", "c3", "e3", "rf_out",
              "vcc", "vss")
-CORE_PORTS = {"b1": "xlna.b1", "bias1": "xlna.bias1", "c2": "xlna.c2", "rf_out": "rf_out",
+CORE_PORTS = {"b1": "xlna.b1", "bias1": "xlna.bias1", "c2": "xlna.c2", "c3": "xlna.c3", "rf_out": "rf_out",
               "iref": "iref", "vcc": "vcc", "vss": "vss"}
 TOP_PORTS = {"rf_in": "rf_in", "rf_out": "rf_out", "iref": "iref", "vcc": "vcc", "vss": "vss"}
 MARKER = "extracted_marker"
@@ -39,7 +39,8 @@ GROUPS = {
     "rs3": ("top", "c2", "nl3", ("rppd",)),
     "rl3": ("top", "vcc", "vcc_l3", ("rppd",)),
     "cl3": ("top", "vcc_l3", "vss", ("cap_cmim",)),
-    "cvcc": ("top", "vcc", "vss", ("cap_cmim",)),
+    "rc3": ("top", "vcc", "c3", ("rppd",)),
+    "cdc3": ("top", "c3", "vss", ("cap_cmim",)),
     "cdamp": ("top", "vcc", "vdamp", ("cap_cmim",)),
     "rdamp": ("top", "vdamp", "vss", ("rppd",)),
 }

@@ -25,7 +25,7 @@ xlna rf_in rf_out iref vcc vss lna
 .control
 set num_threads=1
 save none
-save v(rf_out) v(vss) v(vcc) v(xlna.xcore.c1) v(xlna.c2) v(xlna.xcore.e2a) v(xlna.xcore.e2b)
+save v(rf_out) v(vss) v(vcc) v(xlna.c3) v(xlna.xcore.c1) v(xlna.c2) v(xlna.xcore.e2a) v(xlna.xcore.e2b)
 + v(xlna.xcore.e3) v(xlna.xcore.nb) v(xlna.xcore.neb) v(xlna.xcore.neb2)
 + v(xlna.xcore.tail) v(xlna.xcore.ns) v(xlna.xcore.nr) v(xlna.xcore.kick) v(xlna.xcore.ktail)
 tran 1p 10n 0 1p
@@ -37,7 +37,7 @@ let vout = v(rf_out) - v(vss)
 let vce_q1 = v(xlna.xcore.c1) - v(vss)
 let vce_q2a = v(xlna.c2) - v(xlna.xcore.e2a)
 let vce_q2b = v(xlna.c2) - v(xlna.xcore.e2b)
-let vce_q3 = v(vcc) - v(xlna.xcore.e3)
+let vce_q3 = v(xlna.c3) - v(xlna.xcore.e3)
 let vce_qs = v(xlna.xcore.ns) - v(xlna.xcore.tail)
 let vce_qr = v(xlna.xcore.nr) - v(xlna.xcore.tail)
 let vce_qk = v(xlna.xcore.kick) - v(xlna.xcore.ktail)

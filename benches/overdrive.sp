@@ -24,11 +24,14 @@ xlna rf_in rf_out iref vcc vss lna
 
 * KLU runs this transient about ten times faster than the default sparse solver,
 * with the same waveforms. It is kept out of the noise testbench, where it fails.
-.option method=gear reltol=1e-4 klu
+* With KLU's default pivot threshold of 1e-3, the operating point with fast
+* devices, slow passives, 85 C and 1.3 V met a singular matrix at the servo's
+* sense node and failed; 1e-2 solves it at every corner and crossing.
+.option method=gear reltol=1e-4 klu pivrel=1e-2
 .control
 set num_threads=1
 save none
-save v(rf_out) v(vss) v(vcc) v(xlna.xcore.c1) v(xlna.c2) v(xlna.xcore.e2a) v(xlna.xcore.e2b)
+save v(rf_out) v(vss) v(vcc) v(xlna.c3) v(xlna.xcore.c1) v(xlna.c2) v(xlna.xcore.e2a) v(xlna.xcore.e2b)
 + v(xlna.xcore.e3) v(xlna.xcore.nb) v(xlna.xcore.neb) v(xlna.xcore.neb2)
 + v(xlna.xcore.tail) v(xlna.xcore.ns) v(xlna.xcore.nr) v(xlna.xcore.kick) v(xlna.xcore.ktail)
 
@@ -44,7 +47,7 @@ foreach level -40 -30.5 -28.5 -26.5 -24.5 -22.5 -20.5 -18.5
   let vce_q1 = v(xlna.xcore.c1) - v(vss)
   let vce_q2a = v(xlna.c2) - v(xlna.xcore.e2a)
   let vce_q2b = v(xlna.c2) - v(xlna.xcore.e2b)
-  let vce_q3 = v(vcc) - v(xlna.xcore.e3)
+  let vce_q3 = v(xlna.c3) - v(xlna.xcore.e3)
   let vce_qs = v(xlna.xcore.ns) - v(xlna.xcore.tail)
   let vce_qr = v(xlna.xcore.nr) - v(xlna.xcore.tail)
   let vce_qk = v(xlna.xcore.kick) - v(xlna.xcore.ktail)

@@ -580,3 +580,9 @@ on the extracted core with the servo drawn.
        sign-off run the phase margin is at least 61.6 degrees and the gain
        margin at least 29.6 dB.
      - servo_phase_margin, servo_gain_margin with 10 and 22 pF DC blocks
+   * - E5
+     - A supply decoupled at the pin returned Q3's RF current through vss's
+       return: K -0.25 at fast_cold with 0 nH and 30 pH.
+     - serious
+     - Q3's collector is fed through 20 ohm with its own 10 pF.
+     - rollett_k_supply_feed, stability_mu_supply_feed, s11_supply_feed

@@ -338,3 +338,43 @@ The servo_loop testbench prints its crossing and DC gain once from meas and
 once from echo, to 7 and 6 digits, and ``make results`` refused both as a
 figure printed more than once. A figure's prints now count as one where they
 agree to 1e-5, and prints that differ more are still refused.
+
+A supply decoupled at the pin closed a loop through vss's return
+----------------------------------------------------------------
+
+Every testbench fed the supply through exactly 0.5 nH and 0.5 ohm, and the
+decoupling was sized against that feed, while the datasheet allowed any feed
+up to 0.5 nH. With the feed and vss's return swept (rows
+rollett_k_supply_feed, stability_mu_supply_feed and s11_supply_feed, signoff
+sim of the extracted core on 2026-12-24), K was -0.25, mu 0.51 and S11
+-6.81 dB at fast_cold with a 0 nH feed and a 30 pH return, and K and mu were
+under 1 in 8 of the 60 cases, at tt, slow_cold and fast_cold. Q3's collector
+drew its RF current straight from vcc, and with a stiff feed part of that
+current returned through the supply and vss's return, which is also Q1's
+emitter and the ladder's ground. On the schematic at fast_cold with 0 nH and
+30 pH, a 1 nF probe across the supply gave K 5.8, Q3's collector alone fed
+through 20 ohm with 20 pF gave 5.9, RL1 fed the same way gave 0.0, and
+0.5 nH in Q3's collector without a capacitor gave -0.64. Q3's collector is
+now its own pin, c3, fed from vcc through 20 ohm, and the 10 pF that
+decoupled vcc now decouples c3. Over the 60 cases the least K is then 3.90
+and the least mu 1.024 (fast_cold), and the worst S11 -10.7 dB (slow_hot),
+in the sign-off run of 2026-12-24 on the extracted core.
+
+Q3's Vce was still read from vcc
+--------------------------------
+
+When Q3's collector moved to c3, the function and overdrive testbenches still
+took Q3's Vce as v(vcc) - v(e3), about 64 mV high at fast_cold. They now read
+v(c3) - v(e3). Q3 sets none of the Vce rows' worst values, so the figures of
+the sign-off run did not move.
+
+The overdrive operating point failed at one crossing
+----------------------------------------------------
+
+With c3 in the netlist, the overdrive testbench's operating point with fast
+devices, slow passives, 85 C and 1.3 V met a singular matrix at the servo's
+sense node under KLU and failed at every tone, where it had solved before
+(make crossings of 2026-12-24). The default sparse solver and KLU with a
+pivot threshold of 1e-2 both solve it, and with 1e-2 the operating point
+solves at all 17 corners and crossings. The testbench now sets pivrel=1e-2,
+and the sign-off run's overdrive figures are the same as with 1e-3.

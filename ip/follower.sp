@@ -1,6 +1,6 @@
 * bablna follower
 
-.subckt follower c2 rf_out b3 e3 vcc vss
+.subckt follower c2 rf_out b3 c3 e3 vcc vss
 
 * AC coupling from Q2's collector, so Q2's collector can sit low for Vce headroom
 * while the follower keeps its own operating point. 1.95 pF against about 80 fF at b3.
@@ -12,8 +12,9 @@ xcc3 b3 c2 cap_cmim w=36u l=36u
 * because the supply and Vbe corners move together. 1.5k is 25 times the impedance at c2
 xrb3 vcc b3 vss rppd w=2u l=11.27u b=0
 
-* 10 emitters, the most one device takes, for the lowest re3 (2.9 ohm) at 0.3 mA per emitter
-xq3 vcc b3 e3 vss npn13G2 Nx=10
+* 10 emitters, the most one device takes, for the lowest re3 (2.9 ohm) at 0.3 mA per emitter.
+* The collector is its own pin, c3, fed and decoupled at the top level
+xq3 c3 b3 e3 vss npn13G2 Nx=10
 
 * 215 ohm pull-down gives 2.65 mA at tt from an emitter near 0.57 V (1.8 mA slow_cold, 3.2 mA fast_cold).
 * The output's negative peaks clip at this current into R_pd and the load, and at fast_cold that sets

@@ -38,19 +38,25 @@ xcl3c vcc_l3 vss cap_cmim w=72u l=72u
 xcl3d vcc_l3 vss cap_cmim w=72u l=72u
 xcl3e vcc_l3 vss cap_cmim w=72u l=72u
 
-* supply decoupling
-xcvcc vcc vss cap_cmim w=81.6u l=81.6u
+* Q3's collector feed. Q3's collector carries the output's RF current. 20 ohm
+* against the 10 pF (1.6 ohm at 10 GHz) keeps that current on chip, so a supply
+* decoupled at the pin does not return it through vss's bond wire, which is
+* also Q1's emitter and the ladder's ground. The drop, about 64 mV at
+* fast_cold's 3.2 mA, comes off Q3's Vce alone; Q2's feed is unchanged.
+xrc3 vcc c3 vss rppd w=20u l=1.27u b=0
+xcdc3 c3 vss cap_cmim w=81.6u l=81.6u
 
-* damped decoupling, 29 pF behind 3 ohm. The 0.5 nH feed and 10 pF alone ring
-* near 2.2 GHz, where the shared supply closes a loop around the follower and
-* K goes negative.
+* damped decoupling, 29 pF behind 3 ohm: the on-chip return for the RF current
+* of what vcc feeds directly (RL1, the mirror, the servo and Q3's base feed).
+* Without it the least K over the supply-feed rows falls from 3.6 to 1.6 at
+* fast_cold (schematic).
 xcdampa vcc vdamp cap_cmim w=70u l=70u
 xcdampb vcc vdamp cap_cmim w=70u l=70u
 xcdampc vcc vdamp cap_cmim w=70u l=70u
 xcdampd vcc vdamp cap_cmim w=70u l=70u
 xrdamp vdamp vss vss rppd w=40u l=0.2u b=0
 
-xcore b1 bias1 c2 rf_out iref vcc vss lna_core
+xcore b1 bias1 c2 c3 rf_out iref vcc vss lna_core
 
 * estimated loads of the undrawn wiring from the core's edge to the coils and pads
 cw_rf_in rf_in vss 10f

@@ -761,10 +761,10 @@ rect("M2", rpd_ground[0], BUS - 1.0, rpd_ground[2], b[3])
 through("xrpd to vss", {"V1": cuts("M1", *rpd_ground)})
 wire("xrpd to vss", ["M2"], b[1] - BUS, rpd_ground[2] - rpd_ground[0])
 
-# Stack Q3's collector to TopMetal1 and join xrb3's top end to it
+# Stack Q3's collector to TopMetal1. It rises to its own pin c3 beside the
+# supply band, so its RF current returns through the decoupling behind R_c3
 plate3, counts3 = q3.collector_plate(rb3.top[3] - q3.collector[1], "TM1")
-through("xq3 collector from vcc", counts3)
-rect("M1", rb3.top[0], rb3.top[1], plate3[0], rb3.top[3])
+through("xq3 collector to c3", counts3)
 
 # Place the C_out halves side by side, their bottom plates merged into rf_out
 couta = Cap("xcouta", e3_stack[2] + 2.0, 1.0)
@@ -1160,8 +1160,9 @@ for path, footprint, x in returns:
     through(path, counts)
     wire(path, ["TM1", "TM2"], abs(x - vss_x), BUS)
 
-# Lay the supply band along the top edge, leaving TopMetal1 to c2's riser
-band = (0.0, band_y, plate3[2], height)
+# Lay the supply band along the top edge, leaving TopMetal1 to c2's riser.
+# It stops 2.5 um short of Q3's collector plate, which rises past it to c3
+band = (0.0, band_y, plate3[0] - 2.5, height)
 rect("TM2", *band)
 c2_riser = (riser_x[0], c2_bridge[1], riser_x[1], height)
 rect("TM1", *c2_riser)
@@ -1179,7 +1180,6 @@ riser_gap = (c2_riser[0] - 1.7, c2_riser[2] + 1.7)
 vcc_x = riser_gap[0] - 6.0
 label("TM2", "vcc", vcc_x - 5.0, height - 1.0, vcc_x + 5.0, height)
 feeds = [(unit.path, unit.riser, unit.centre) for unit in rl1_units]
-feeds.append(("xq3 collector from vcc", plate3, q3.centre))
 sense_gap = (sense_line[1] - 0.8, sense_line[3] + 0.8)
 for path, f, x in feeds:
     if f[3] < sense_gap[0]:
@@ -1195,6 +1195,15 @@ for path, f, x in feeds:
     alone = max(0.0, min(high, riser_gap[1]) - max(low, riser_gap[0]))
     wire(path, ["TM1", "TM2"], high - low - alone, band_h)
     wire(path, ["TM2"], alone, band_h)
+
+# Raise Q3's collector plate to the top edge as c3
+stack(plate3[0], plate3[3] - 0.4, plate3[2], height, "TM1", "TM2")
+label("TM2", "c3", plate3[0], height - 1.0, plate3[2], height)
+wire("xq3 collector to c3", ["TM1", "TM2"], height - plate3[3], plate3[2] - plate3[0])
+
+# Feed xrb3's top end from the band on Metal1, which carries only Q3's base current
+rect("M1", rb3.top[0], rb3.top[1], rb3.top[2], band_y + 2.6)
+stack(rb3.top[0], band_y + 0.6, rb3.top[2], band_y + 2.6, "M1", "TM1")
 
 # Write the layout, the device outlines and the paths
 os.makedirs(os.path.dirname(OUT), exist_ok=True)

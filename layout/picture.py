@@ -19,7 +19,7 @@ LIGHTEN = 0.45
 # Units of one device closer than this (um) make one block
 CLUSTER_GAP = 3.0
 
-PINS = {"b1", "bias1", "c2", "rf_out", "iref", "vcc", "vss"}
+PINS = {"b1", "bias1", "c2", "c3", "rf_out", "iref", "vcc", "vss"}
 
 
 def clusters(boxes):

@@ -6,7 +6,7 @@
 module bablna(rf_in, rf_out, vss);
 inout rf_in, rf_out, vss;
 electrical rf_in, rf_out, vss;
-electrical bias1, ndec, ndb, servo, b1, b1i, c1, b2, b2i, nb, nbl, e2, e2j, c2, nl3, vccl3, vcc, vfeed, vdamp, b3, e3, e3j;
+electrical bias1, ndec, ndb, servo, b1, b1i, c1, b2, b2i, nb, nbl, e2, e2j, c2, nl3, vccl3, vcc, vfeed, vdamp, b3, c3, e3, e3j;
 electrical l1n1, l1n2, l1n3, l2n1, l2n2, l2n3, l3n1, l3n2, l3n3;
 
 // Sections below are those of "Mathematical modelling of the LC-ladder and
@@ -78,7 +78,8 @@ parameter real co = 70f from [0:inf);
 // supply: decoupling and the feed of the testbench
 parameter real rfeed = 0.5 from (0:inf);
 parameter real lfeed = 0.5n from (0:inf);
-parameter real cvcc = 10p from [0:inf);
+parameter real rc3 = 20 from (0:inf);
+parameter real cdc3 = 10p from [0:inf);
 parameter real cdamp = 29p from [0:inf);
 parameter real rdamp = 3 from (0:inf);
 
@@ -198,19 +199,22 @@ analog begin
     I(c2, b3) <+ cc3 * ddt(V(c2, b3));
     I(b3, vcc) <+ V(b3, vcc) / rb3 + white_noise(kt4 / rb3, "rb3");
     I(b3, vss) <+ cb3 * ddt(V(b3, vss));
-    I(b3, vcc) <+ cmu3 * ddt(V(b3, vcc));
+    I(b3, c3) <+ cmu3 * ddt(V(b3, c3));
     vj3 = V(b3, e3j);
     ie3 = iq3 * (limexp(vj3 / nvt3) - 1);
     I(b3, e3j) <+ ie3 / (beta3 + 1) + white_noise(2 * `P_Q * iq3 / (beta3 + 1), "q3_ib");
-    I(vcc, e3j) <+ ie3 * beta3 / (beta3 + 1) + white_noise(2 * `P_Q * iq3, "q3_ic");
+    I(c3, e3j) <+ ie3 * beta3 / (beta3 + 1) + white_noise(2 * `P_Q * iq3, "q3_ic");
     I(b3, e3) <+ cpi3 * ddt(V(b3, e3));
     I(e3j, e3) <+ V(e3j, e3) / rser3 + white_noise(kt4 / rser3, "q3_re");
     I(e3, vss) <+ V(e3, vss) / rpd + ce3 * ddt(V(e3, vss)) + white_noise(kt4 / rpd, "rpd");
     I(e3, rf_out) <+ cout * ddt(V(e3, rf_out));
     I(rf_out, vss) <+ co * ddt(V(rf_out, vss));
 
+    // the follower's collector fed through rc3 and decoupled by cdc3
+    I(vcc, c3) <+ V(vcc, c3) / rc3 + white_noise(kt4 / rc3, "rc3");
+    I(c3, vss) <+ cdc3 * ddt(V(c3, vss));
+
     // supply node: decoupling and the testbench's feed
-    I(vcc, vss) <+ cvcc * ddt(V(vcc, vss));
     I(vcc, vdamp) <+ cdamp * ddt(V(vcc, vdamp));
     I(vdamp, vss) <+ V(vdamp, vss) / rdamp + white_noise(kt4 / rdamp, "rdamp");
     I(vcc, vfeed) <+ V(vcc, vfeed) / rfeed + white_noise(kt4 / rfeed, "feed");

@@ -341,7 +341,7 @@ def test_input_match_vector_error_refuses_bad_input(case):
 
 def test_netlist_devices_found_by_their_nets():
     core = netlist.read_subckt((CASES / "model_core.spice").read_text(), "lna_core")
-    assert core.ports == ("b1", "bias1", "c2", "rf_out", "iref", "vcc", "vss")
+    assert core.ports == ("b1", "bias1", "c2", "c3", "rf_out", "iref", "vcc", "vss")
     assert [d.name for d in core.between("vcc", "c1", ("rppd",))] == ["X1", "X3"]
     assert [d.name for d in core.between("c1", "b2", ("cap_cmim", "c"))] == ["X2", "Cw0"]
     rb3 = core.between("b3", "vcc", ("rppd",))[0]

@@ -12,7 +12,7 @@ Macromodel gain against the closed form
 + rs3={rs3} l3=1e-15 rl3=1 cl3=1e-6
 + cc3=1e-6 rb3=1e9 cpi3=0 cmu3=0 cb3=0 iq3={iq3} nvt3={nvt3} rser3={rser3} beta3=1e9 ce3=0
 + rpd={rpd} cout=1e-6 co=0
-+ rfeed=1 lfeed=1e-15 cvcc=1e-6 cdamp=0 rdamp=1
++ rfeed=1 lfeed=1e-15 rc3=1 cdc3=1e-6 cdamp=0 rdamp=1
 
 vs src 0 dc 0 ac 1
 rs src rf_in 50
