@@ -282,7 +282,8 @@ def output_follower(runs):
 
 
 def supply_and_bias(runs):
-    """The supply node with its decoupling and feed, the mirror node behind R_f2, and Q1's servo."""
+    """The supply node with its decoupling and feed, Q3's collector feed, the mirror node behind
+    R_f2, and Q1's servo."""
     params = {name: runs.resistance(name) for name in ("rdamp", "rc3")}
     positive(params, ("rdamp", "rc3"), "resistor")
     for name in ("cdc3", "cdamp"):
