@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each entry gives what failed in simulation, its cause and the fix now in the
-circuit. All were found with the kit's models, on the schematic unless the
-entry says the extracted core.
+Each entry gives what failed in simulation or against the kit's layout
+rules, its cause and the fix now in the circuit or the layout. The
+simulation failures were found with the kit's models, on the schematic unless
+the entry says the extracted core.
 
 Supply resonance made the amplifier potentially unstable
 --------------------------------------------------------
@@ -378,3 +379,13 @@ sense node under KLU and failed at every tone, where it had solved before
 pivot threshold of 1e-2 both solve it, and with 1e-2 the operating point
 solves at all 17 corners and crossings. The testbench now sets pivrel=1e-2,
 and the sign-off run's overdrive figures are the same as with 1e-3.
+
+N+ Activ too far from a substrate tie
+-------------------------------------
+
+The middle of the bias mirror's nmos row lay more than 20 um from every
+substrate tie, against the kit's latch-up rule LU.b. The row's diffusion runs
+62 um between its end taps. The kit's KLayout deck (run_drc.py) passed it:
+its LU.b check passes an N+ Activ shape when any part of it comes within
+20 um of a tie. A 12 um tie now lies under the middle of the row, between its
+supply bar and the rail.

@@ -19,7 +19,7 @@ The input match is a fourth-order LC ladder. The pad capacitor C1 and the choke 
 
 ## Results
 
-The figures below come from `make signoff` of 2026-12-24, which runs `signoff/lna_core.toml` and then `signoff/bablna.toml`, the same run that the datasheet's generated tables name. Each is the worst of the four sign-off corners: tt (1.4 V, 27 C), slow_cold and slow_hot (hbt, res and cap wcs, 1.3 V, -40 and 85 C) and fast_cold (bcs, 1.5 V, -40 C). `doc/datasheet.rst` gives every row at every corner.
+The figures below come from `make signoff` of 2026-12-25, which runs `signoff/lna_core.toml` and then `signoff/bablna.toml`, the same run that the datasheet's generated tables name. Each is the worst of the four sign-off corners: tt (1.4 V, 27 C), slow_cold and slow_hot (hbt, res and cap wcs, 1.3 V, -40 and 85 C) and fast_cold (bcs, 1.5 V, -40 C). `doc/datasheet.rst` gives every row at every corner.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
