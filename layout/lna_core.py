@@ -913,10 +913,11 @@ for row in (servo_n, mirror_n):
 # 62 um between its end taps: the kit's latch-up rule LU.b keeps every part
 # of N+ Activ within 20 um of a tie. The 12 um tie sits between the row's
 # supply bar and the rail, and its Metal1 joins the bar.
-mid_tie_x = (mirror_n.box[0] + mirror_n.box[2]) / 2 - 6.0
+mid_tie_w = 12.0
+mid_tie_x = (mirror_n.box[0] + mirror_n.box[2] - mid_tie_w) / 2
 mid_tie_y = mirror_n.bar[1] - 0.9
-place(pcell("ptap1", {"w": "12u", "l": "0.7u"}), mid_tie_x, mid_tie_y)
-rect("M1", mid_tie_x + 0.08, mid_tie_y + 0.08, mid_tie_x + 11.92, mirror_n.bar[1] + 0.1)
+place(pcell("ptap1", {"w": f"{mid_tie_w:g}u", "l": "0.7u"}), mid_tie_x, mid_tie_y)
+rect("M1", mid_tie_x + 0.08, mid_tie_y + 0.08, mid_tie_x + mid_tie_w - 0.08, mirror_n.bar[1] + 0.1)
 
 # Place the pmos devices under the supply band: the servo's diodes and
 # outputs with xmk, and the bias mirror's pair, xmpo split round xmpd with
